@@ -1,0 +1,41 @@
+# 2.4 GHz receive front end
+
+CELLS := lna_balun bias_gen lo_buffer mixer bb_amp
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+.PHONY: all netlists sim test unit signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a real subcircuit; xschem needs its own folder under HOME
+build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Run the chain at one corner and print its figures
+sim: netlists
+	signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration, then show what stays open
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+* Cascade DSB noise figure, an estimate from .noise at each static LO phase
+
+.include ../spice/coil.spice
+.include ../spice/rxfe.spice
+
+* Supply
+vsupply vdd 0 {vdd}
+
+* Antenna port; the source resistor is noiseless and its 290 K noise is added by figures.py
+vrf src 0 dc 0 ac 1
+rsource src rfin 50 noisy=0
+
+* LO held static through 200 ohm, one phase at a time
+vlo_p lo_drive_p 0 dc {vdd}
+vlo_n lo_drive_n 0 dc 0
+rlo_p lo_drive_p lo_in_p 200
+rlo_n lo_drive_n lo_in_n 200
+
+xrx rfin lo_in_p lo_in_n bb_p bb_n vdd 0 rxfe
+
+* Test current into the mixer output, off until the baseband gain is taken
+iinject xrx.if_n xrx.if_p dc 0 ac 0
+
+* ADC input load
+cadc_p bb_p 0 1p
+cadc_n bb_n 0 1p
+
+.control
+op
+let supply_volts = v(vdd)
+set supply_volts = "$&supply_volts"
+echo "* cascade values" > cascade.txt
+
+* Take the LNA gain and noise with lo_p on
+ac lin 1 2.46g 2.46g
+let lna_out = v(xrx.lna_p) - v(xrx.lna_n)
+let lna_from_source = mag(lna_out / v(src))
+let lna_ratio = mag(lna_out / v(rfin))
+let mixer_ratio = mag((v(xrx.if_p) - v(xrx.if_n)) / lna_out)
+echo "lna_from_source = $&lna_from_source" >> cascade.txt
+echo "lna_ratio = $&lna_ratio" >> cascade.txt
+echo "mixer_ratio_a = $&mixer_ratio" >> cascade.txt
+noise v(xrx.lna_p, xrx.lna_n) vrf lin 1 2.46g 2.46g
+let lna_added_psd = onoise_spectrum ^ 2
+echo "lna_added_psd = $&lna_added_psd" >> cascade.txt
+
+* Take the baseband noise and gain with lo_p on
+noise v(bb_p, bb_n) vrf lin 1 20meg 20meg
+let baseband_psd = onoise_spectrum ^ 2
+echo "baseband_psd_a = $&baseband_psd" >> cascade.txt
+alter vrf ac = 0
+alter iinject ac = 1
+ac lin 1 20meg 20meg
+let baseband_ratio = mag((v(bb_p) - v(bb_n)) / (v(xrx.if_p) - v(xrx.if_n)))
+echo "baseband_ratio_a = $&baseband_ratio" >> cascade.txt
+
+* Repeat with lo_n on
+alter vlo_p dc = 0
+alter vlo_n dc = $supply_volts
+alter vrf ac = 1
+alter iinject ac = 0
+ac lin 1 2.46g 2.46g
+let mixer_ratio = mag((v(xrx.if_p) - v(xrx.if_n)) / (v(xrx.lna_p) - v(xrx.lna_n)))
+echo "mixer_ratio_b = $&mixer_ratio" >> cascade.txt
+noise v(bb_p, bb_n) vrf lin 1 20meg 20meg
+let baseband_psd = onoise_spectrum ^ 2
+echo "baseband_psd_b = $&baseband_psd" >> cascade.txt
+alter vrf ac = 0
+alter iinject ac = 1
+ac lin 1 20meg 20meg
+let baseband_ratio = mag((v(bb_p) - v(bb_n)) / (v(xrx.if_p) - v(xrx.if_n)))
+echo "baseband_ratio_b = $&baseband_ratio" >> cascade.txt
+.endc

@@ -1,0 +1,48 @@
+* Chain conversion of a tone 20 MHz above the LO
+
+.include ../spice/coil.spice
+.include ../spice/rxfe.spice
+
+.param f_lo=2.44g
+.param f_rf=2.46g
+.param t_edge={25p / 0.8}
+.param t_lo={1 / f_lo}
+
+* Supply
+vsupply vdd 0 {vdd}
+
+* Antenna port: 2 mV peak open circuit behind 50 ohm is -50 dBm available
+vrf src 0 dc 0 sin(0 2m {f_rf})
+rsource src rfin 50
+
+* LO square waves through 200 ohm, 25 ps from 10 to 90 percent
+vlo_p lo_drive_p 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {t_lo / 2 - t_edge} {t_lo})
+vlo_n lo_drive_n 0 pulse({vdd} 0 0 {t_edge} {t_edge} {t_lo / 2 - t_edge} {t_lo})
+rlo_p lo_drive_p lo_in_p 200
+rlo_n lo_drive_n lo_in_n 200
+
+xrx rfin lo_in_p lo_in_n bb_p bb_n vdd 0 rxfe
+
+* ADC input load
+cadc_p bb_p 0 1p
+cadc_n bb_n 0 1p
+
+.save v(bb_p) v(bb_n) v(rfin) i(vsupply)
+
+* Settle for 200 ns, then keep exactly two baseband periods
+* A 10 ps step limit at the default reltol gave 0.06 dB more than reltol=1e-4 with 5 ps,
+* in half the CPU time.
+.option method=gear
+.tran 2p 300n 200n 10p
+
+.control
+run
+linearize v(bb_p) v(bb_n) v(rfin) i(vsupply)
+let bb_p = v(bb_p)
+let bb_n = v(bb_n)
+let rfin = v(rfin)
+let isupply = i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt bb_p bb_n rfin isupply
+.endc

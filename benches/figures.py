@@ -1,0 +1,259 @@
+"""Bench figures from ngspice data"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class BadData(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file, by name; a repeated name is the imaginary part."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadData(f"{path}: fewer than two rows of data")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise BadData(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BadData(f"{path}: rows do not match the {len(names)} named columns, or hold a non-finite number")
+
+    # Pair repeated names into complex columns
+    table = {}
+    for index, name in enumerate(names):
+        if name in table:
+            table[name] = table[name] + 1j * data[:, index]
+        else:
+            table[name] = data[:, index].astype(complex) if names.count(name) > 1 else data[:, index]
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise BadData(f"no column {name}; the data has {', '.join(table)}")
+    return table[name]
+
+
+def tone(time, signal, frequency):
+    """Complex peak amplitude of one tone, by a single-bin DFT over a window of whole periods."""
+    time, signal = np.asarray(time, float), np.asarray(signal)
+    steps = np.diff(time)
+    if len(time) < 8 or np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise BadData("the window is not a uniform grid of rising times")
+    periods = frequency * (time[-1] - time[0])
+    if abs(periods - round(periods)) > 1e-6 * max(periods, 1) or round(periods) < 1:
+        raise BadData(f"the window holds {periods:.6f} periods of {frequency:g} Hz, not a whole number")
+
+    # Leave out the closing point, which repeats the first
+    kept = slice(0, len(time) - 1)
+    phasor = np.exp(-2j * np.pi * frequency * (time[kept] - time[0]))
+    return 2 * np.mean(signal[kept] * phasor)
+
+
+def chain(table, vdd, f_lo, f_rf):
+    time = column(table, "time").real
+    differential = column(table, "bb_p") - column(table, "bb_n")
+    rf = column(table, "rfin")
+    current = column(table, "isupply").real
+    baseband = abs(tone(time, differential, f_rf - f_lo))
+    antenna = abs(tone(time, rf, f_rf))
+    if antenna == 0 or baseband == 0:
+        raise BadData("a tone is exactly zero")
+    kept = slice(0, len(time) - 1)
+
+    # Count supply current into the circuit as positive
+    drawn = -np.mean(current[kept])
+    if drawn <= 0:
+        raise BadData(f"the supply delivers no current ({drawn:g} A); check the sign of isupply")
+    return {"cg_db": 20 * math.log10(baseband / antenna), "power_mw": vdd * drawn * 1e3,
+            "offset_lo_mv": float(np.mean(differential[kept].real)) * 1e3}
+
+
+def band_points(frequency, low, high):
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if inside.sum() < 2:
+        raise BadData(f"fewer than two points in {low:g} to {high:g} Hz")
+    return inside
+
+
+def at_frequency(frequency, values, wanted):
+    index = int(np.argmin(abs(frequency - wanted)))
+    if abs(frequency[index] - wanted) > 1e-6 * wanted:
+        raise BadData(f"no point at {wanted:g} Hz")
+    return values[index]
+
+
+def lna(ac, noise, source_ohms, low, high, spots):
+    frequency = column(ac, "frequency").real
+    inside = band_points(frequency, low, high)
+    source, rfin = column(ac, "src"), column(ac, "rfin")
+    plus, minus = column(ac, "lna_p"), column(ac, "lna_n")
+    if np.any(source == 0) or np.any(minus == 0):
+        raise BadData("a node voltage is exactly zero")
+
+    # Reflection from the port voltage: Gamma = 2 v(rfin) / v(src) - 1
+    gamma = 2 * rfin / source - 1
+    ratio = plus / minus
+    imbalance = 20 * np.log10(abs(ratio))
+    phase_error = np.degrees(np.angle(-ratio))
+    figures = {"s11_db": float(np.max(20 * np.log10(abs(gamma[inside])))),
+               "imbalance_db": float(np.max(abs(imbalance[inside]))),
+               "phase_error_deg": float(np.max(abs(phase_error[inside])))}
+    for spot in spots:
+        label = f"{spot / 1e7:.0f}"
+        figures[f"imbalance_{label}_db"] = float(at_frequency(frequency, imbalance, spot))
+        figures[f"phase_error_{label}_deg"] = float(at_frequency(frequency, phase_error, spot))
+
+    # Source resistor is noiseless in the deck, so its 290 K noise is added here
+    noise_frequency = column(noise, "frequency").real
+    referred = column(noise, "inoise_spectrum").real
+    inside = band_points(noise_frequency, low, high)
+    factor = 1 + referred[inside] ** 2 / (4 * BOLTZMANN * T0 * source_ohms)
+    figures["nf_db"] = float(np.max(10 * np.log10(factor)))
+    return figures
+
+
+def settle(table, vdd, reference_name, common_names, targets, run_us):
+    """Time from vdd crossing 90 % to the last instant that any quantity is out of tolerance."""
+    time = column(table, "time").real
+    supply = column(table, "supply").real
+    crossed = np.nonzero(supply >= 0.9 * vdd)[0]
+    if len(crossed) == 0:
+        raise BadData("vdd never reaches 90 %")
+    start = crossed[0]
+
+    # Reference within 5 % of its started value, common modes within 5 % of vdd
+    wrong = abs(column(table, reference_name).real - targets[reference_name]) > 0.05 * abs(targets[reference_name])
+    for name in common_names:
+        wrong |= abs(column(table, name).real - targets[name]) > 0.05 * vdd
+    wrong = wrong[start:]
+    if wrong[-1]:
+        return run_us
+    if not wrong.any():
+        return 0.0
+    last = start + int(np.nonzero(wrong)[0][-1]) + 1
+    return (time[last] - time[start]) * 1e6
+
+
+def phase_margin(table, name="loop"):
+    """Angle between T and -1 at the only unity crossing of a loop gain T (closed loop 1 / (1 + T))."""
+    frequency = column(table, "frequency").real
+    gain = column(table, name)
+    if not np.iscomplexobj(gain):
+        raise BadData("the loop gain has no imaginary part")
+    if abs(np.degrees(np.angle(gain[0]))) > 90:
+        raise BadData("the loop gain starts away from 0 deg, so the feedback is not negative")
+    magnitude = abs(gain)
+    above = magnitude >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) != 1:
+        raise BadData(f"the loop gain crosses unity {len(crossings)} times")
+    index = crossings[0]
+
+    # Interpolate T in log magnitude, then take its angle at the crossing
+    low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = low / (low - high)
+    turn = np.angle(gain[index + 1] / gain[index])
+    angle = np.angle(gain[index] * np.exp(1j * share * turn))
+    return 180 - abs(np.degrees(angle))
+
+
+def loops(folder):
+    """Phase margin of each loop gain column (loop, loop_NAME) in the files loop*.txt."""
+    figures = {}
+    for path in sorted(Path(folder).glob("loop*.txt")):
+        table = read_table(path)
+        for name in (name for name in table if name.startswith("loop")):
+            figures[f"pm{name[4:]}_deg"] = phase_margin(table, name)
+    if "pm_deg" not in figures:
+        raise BadData(f"no loop gain named loop in {folder}/loop*.txt")
+    return figures
+
+
+def cascade(values, source_ohms):
+    """DSB noise figure of the chain from static-phase .noise and .ac, an estimate."""
+    source = 4 * BOLTZMANN * T0 * source_ohms * values["lna_from_source"] ** 2
+    if source <= 0:
+        raise BadData("the source noise at the LNA output is not positive")
+
+    # Average the two LO phases; the square-wave LO keeps 2 / pi of the fundamental
+    mixer = (values["mixer_ratio_a"] + values["mixer_ratio_b"]) / 2
+    baseband = (values["baseband_ratio_a"] + values["baseband_ratio_b"]) / 2
+    baseband_noise = (values["baseband_psd_a"] + values["baseband_psd_b"]) / 2
+    gain = 2 / math.pi * mixer * baseband
+    if gain <= 0:
+        raise BadData("the conversion gain from the LNA output is not positive")
+
+    # Source noise reaches the output from both sidebands
+    factor = 1 + values["lna_added_psd"] / source + baseband_noise / (2 * gain ** 2 * source)
+    return {"nf_dsb_db": 10 * math.log10(factor), "cg_estimate_db": 20 * math.log10(gain * values["lna_ratio"])}
+
+
+def read_values(path):
+    """Lines 'name = number' written by the deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        name, equals, number = line.partition("=")
+        try:
+            found[name.strip()] = float(number)
+        except ValueError:
+            raise BadData(f"{path}: can't read '{line.strip()}'") from None
+        if not equals or not math.isfinite(found[name.strip()]):
+            raise BadData(f"{path}: can't read '{line.strip()}'")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a bench run, from the data that its deck wrote")
+    parser.add_argument("bench", choices=["chain", "lna", "startup", "loop", "cascade"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    if not math.isfinite(args.vdd) and args.bench in ("chain", "startup"):
+        print("figures: vdd is unknown (set SIGNOFF_VDD or --vdd)", file=sys.stderr)
+        return 1
+    try:
+        if args.bench == "chain":
+            figures = chain(read_table(folder / "chain.txt"), args.vdd, 2.44e9, 2.46e9)
+        elif args.bench == "lna":
+            figures = lna(read_table(folder / "lna_ac.txt"), read_table(folder / "lna_noise.txt"), 50.0,
+                          2.40e9, 2.48e9, (2.40e9, 2.44e9, 2.48e9))
+        elif args.bench == "startup":
+            targets = read_values(folder / "started.txt")
+            run_us = targets.pop("run_us")
+            common = sorted(name for name in targets if name.startswith("cm_"))
+            figures = {"settle_us": settle(read_table(folder / "startup.txt"), args.vdd, "ref", common, targets, run_us)}
+        elif args.bench == "loop":
+            figures = loops(folder)
+        else:
+            figures = cascade(read_values(folder / "cascade.txt"), 50.0)
+    except (BadData, KeyError) as error:
+        print(f"figures {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* Receive front end
+
+.subckt rxfe rfin lo_in_p lo_in_n bb_p bb_n vdd vss
+
+* Input match and pad
+xpad rfin vss cparasitic c=100f
+xlin rfin vss coil l=6.8n
+
+* Balun LNA with its output tank
+xlna rfin lna_p lna_n vbn vbp vdd vss lna_balun
+xld lna_p lna_n coil l=14.5n
+
+* Bias
+xbias vbn vbp vmix vcmi vbb vdd vss bias_gen
+
+* LO buffer and mixer
+xlo lo_in_p lo_in_n lo_p lo_n vdd vss lo_buffer
+xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
+
+* Baseband amplifier
+xbb if_p if_n bb_p bb_n vcmi vbb vdd vss bb_amp
+
+* Estimated wire loads between cells
+xwire_lna_p lna_p vss cparasitic c=10f
+xwire_lna_n lna_n vss cparasitic c=10f
+xwire_lo_p lo_p vss cparasitic c=8f
+xwire_lo_n lo_n vss cparasitic c=8f
+xwire_if_p if_p vss cparasitic c=5f
+xwire_if_n if_n vss cparasitic c=5f
+xwire_vbn vbn vss cparasitic c=5f
+xwire_vbp vbp vss cparasitic c=5f
+xwire_vmix vmix vss cparasitic c=5f
+xwire_vcmi vcmi vss cparasitic c=5f
+xwire_vbb vbb vss cparasitic c=5f
+
+.ends rxfe

@@ -1,0 +1,259 @@
+"""Bench figure tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+F_LO, F_RF = 2.44e9, 2.46e9
+
+
+def window(start=300e-9, length=100e-9, step=1e-12):
+    return start + np.arange(round(length / step) + 1) * step
+
+
+def chain_table(gain, offset, current, swap=False):
+    time = window()
+    rf = 1e-3 * np.cos(2 * np.pi * F_RF * time + 0.4)
+    baseband = 1e-3 * gain * np.cos(2 * np.pi * (F_RF - F_LO) * time - 1.1)
+    plus, minus = 0.84 + baseband / 2 + offset / 2, 0.84 - baseband / 2 - offset / 2
+    if swap:
+        plus, minus = minus, plus
+    return {"time": time, "bb_p": plus, "bb_n": minus, "rfin": rf, "isupply": np.full_like(time, current)}
+
+
+def test_tone_gives_the_peak_amplitude_of_each_tone():
+    time = window()
+    signal = 0.3 * np.cos(2 * np.pi * 20e6 * time + 0.2) + 0.01 * np.sin(2 * np.pi * F_RF * time)
+    print("checking two tones on one window")
+    assert abs(figures.tone(time, signal, 20e6)) == pytest.approx(0.3, rel=1e-6)
+    assert abs(figures.tone(time, signal, F_RF)) == pytest.approx(0.01, rel=1e-4)
+
+
+def test_tone_refuses_a_window_of_part_periods_or_an_uneven_grid():
+    time = window(length=95e-9)
+    with pytest.raises(figures.BadData):
+        figures.tone(time, np.cos(2 * np.pi * 20e6 * time), 20e6)
+    time = window()
+    time[10] += 0.3e-12
+    with pytest.raises(figures.BadData):
+        figures.tone(time, np.cos(2 * np.pi * 20e6 * time), 20e6)
+
+
+def test_chain_gain_power_and_offset():
+    result = figures.chain(chain_table(gain=40, offset=3e-3, current=-5e-3), 1.2, F_LO, F_RF)
+    print("chain figures", result)
+    assert result["cg_db"] == pytest.approx(20 * math.log10(40), abs=1e-4)
+    assert result["power_mw"] == pytest.approx(6.0, rel=1e-9)
+    assert result["offset_lo_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_chain_offset_follows_the_sign_of_the_outputs():
+    result = figures.chain(chain_table(gain=40, offset=3e-3, current=-5e-3, swap=True), 1.2, F_LO, F_RF)
+    assert result["offset_lo_mv"] == pytest.approx(-3.0, rel=1e-6)
+    assert result["cg_db"] == pytest.approx(20 * math.log10(40), abs=1e-4)
+
+
+def test_chain_refuses_a_supply_that_draws_nothing():
+    with pytest.raises(figures.BadData):
+        figures.chain(chain_table(gain=40, offset=0, current=+5e-3), 1.2, F_LO, F_RF)
+
+
+def lna_tables(imbalance_db, phase_deg, gamma, noise_factor):
+    frequency = np.linspace(2.36e9, 2.52e9, 17)
+    ratio = 10 ** (np.asarray(imbalance_db) / 20) * np.exp(1j * np.radians(180 + np.asarray(phase_deg)))
+    minus = -10 * np.exp(-0.7j) * np.ones_like(frequency)
+    ac = {"frequency": frequency, "src": np.ones_like(frequency, complex),
+          "rfin": (1 + np.asarray(gamma)) / 2 * np.ones_like(frequency, complex),
+          "lna_p": ratio * minus, "lna_n": minus}
+    referred = np.sqrt((np.asarray(noise_factor) - 1) * 4 * figures.BOLTZMANN * 290 * 50) * np.ones_like(frequency)
+    return ac, {"frequency": frequency, "inoise_spectrum": referred}
+
+
+def run_lna(ac, noise):
+    return figures.lna(ac, noise, 50.0, 2.40e9, 2.48e9, (2.40e9, 2.44e9, 2.48e9))
+
+
+def test_lna_figures_of_a_known_balun():
+    ac, noise = lna_tables(0.5, 3.0, 0.2, 2.0)
+    result = run_lna(ac, noise)
+    print("lna figures", result)
+    assert result["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-9)
+    assert result["imbalance_db"] == pytest.approx(0.5, abs=1e-9)
+    assert result["phase_error_deg"] == pytest.approx(3.0, abs=1e-9)
+    assert result["nf_db"] == pytest.approx(10 * math.log10(2.0), abs=1e-9)
+    assert result["imbalance_244_db"] == pytest.approx(0.5, abs=1e-9)
+    assert result["phase_error_248_deg"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_lna_signed_errors_keep_their_sign():
+    ac, noise = lna_tables(-0.4, -2.5, 0.1, 2.0)
+    result = run_lna(ac, noise)
+    assert result["imbalance_240_db"] == pytest.approx(-0.4, abs=1e-9)
+    assert result["phase_error_240_deg"] == pytest.approx(-2.5, abs=1e-9)
+    assert result["imbalance_db"] == pytest.approx(0.4, abs=1e-9)
+    assert result["phase_error_deg"] == pytest.approx(2.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lna_takes_the_worst_point_in_the_band_in_either_order(order):
+    imbalance = np.zeros(17)
+    phase = np.zeros(17)
+    factor = np.full(17, 1.5)
+    gamma = np.full(17, 0.1)
+    # Points 4 and 12 are 2.40 and 2.48 GHz; point 14 lies outside the band
+    imbalance[[4, 12]] = [0.3, -0.8][::order]
+    phase[[4, 12]] = [-4.0, 1.0][::order]
+    factor[[5, 11]] = [2.5, 2.0][::order]
+    gamma[[6, 10]] = [0.3, 0.2][::order]
+    imbalance[14], phase[14], factor[14], gamma[14] = 3.0, 20.0, 10.0, 0.9
+    result = run_lna(*lna_tables(imbalance, phase, gamma, factor))
+    assert result["imbalance_db"] == pytest.approx(0.8, abs=1e-9)
+    assert result["phase_error_deg"] == pytest.approx(4.0, abs=1e-9)
+    assert result["nf_db"] == pytest.approx(10 * math.log10(2.5), abs=1e-9)
+    assert result["s11_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-9)
+
+
+def startup_table(reference, common, step=10e-9, run=20e-6, vdd=1.2):
+    time = np.arange(round(run / step) + 1) * step
+    supply = np.minimum(time / 10e-6, 1) * vdd
+    return {"time": time, "supply": supply, "ref": reference(time), "cm_out": common(time)}
+
+
+TARGETS = {"ref": 20e-6, "cm_out": 0.42}
+
+
+def settle_of(table):
+    return figures.settle(table, 1.2, "ref", ["cm_out"], TARGETS, 20.0)
+
+
+def test_settle_is_zero_when_settled_at_ninety_percent():
+    table = startup_table(lambda t: np.full_like(t, 20e-6), lambda t: np.full_like(t, 0.42))
+    assert settle_of(table) == 0.0
+
+
+def test_settle_runs_to_the_last_instant_out_of_tolerance():
+    # Passes through its value at 9.4 us, overshoots to 140 %, and returns at 13 us
+    def reference(time):
+        value = np.where(time < 9.4e-6, 20e-6 * time / 9.4e-6, 28e-6)
+        return np.where(time >= 13e-6, 20e-6, value)
+
+    table = startup_table(reference, lambda t: np.full_like(t, 0.42))
+    print("overshoot case settles after", settle_of(table), "us")
+    assert settle_of(table) == pytest.approx(4.0, abs=0.02)
+
+
+def test_settle_is_the_run_length_when_a_quantity_never_returns():
+    table = startup_table(lambda t: np.where(t < 9.4e-6, 20e-6 * t / 9.4e-6, 28e-6), lambda t: np.full_like(t, 0.42))
+    assert settle_of(table) == 20.0
+    table = startup_table(lambda t: np.full_like(t, 1e-9), lambda t: np.full_like(t, 0.42))
+    assert settle_of(table) == 20.0
+
+
+def test_settle_watches_the_common_mode_too():
+    table = startup_table(lambda t: np.full_like(t, 20e-6), lambda t: np.where(t < 10.5e-6, 0.2, 0.42))
+    assert settle_of(table) == pytest.approx(1.5, abs=0.02)
+
+
+def loop_table(gain, poles, sign=1):
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * np.pi * frequency
+    loop = sign * gain * np.prod([1 / (1 + s / (2 * np.pi * pole)) for pole in poles], axis=0)
+    return {"frequency": frequency, "loop": loop}
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # T = 1000 / ((1 + s/p1)(1 + s/p2)), p1 = 10 kHz, p2 = 10 MHz: crossing near 7.86 MHz
+    poles = (1e4, 1e7)
+    frequency = np.logspace(6, 8, 200001)
+    magnitude = 1000 / np.sqrt((1 + (frequency / poles[0]) ** 2) * (1 + (frequency / poles[1]) ** 2))
+    crossing = frequency[np.argmin(abs(magnitude - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing / poles[0]) + np.arctan(crossing / poles[1]))
+    margin = figures.phase_margin(loop_table(1000, poles))
+    print("two-pole margin", margin, "expected", expected)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_refuses_positive_feedback_and_a_loop_without_a_crossing():
+    with pytest.raises(figures.BadData):
+        figures.phase_margin(loop_table(1000, (1e4, 1e7), sign=-1))
+    with pytest.raises(figures.BadData):
+        figures.phase_margin(loop_table(0.5, (1e4, 1e7)))
+
+
+def cascade_values(**changes):
+    # Source noise at the LNA output of 1e-16 V2/Hz
+    values = {"lna_from_source": math.sqrt(1e-16 / (4 * figures.BOLTZMANN * 290 * 50)), "lna_added_psd": 0.0,
+              "baseband_psd_a": 0.0, "baseband_psd_b": 0.0, "mixer_ratio_a": 0.7, "mixer_ratio_b": 0.7,
+              "baseband_ratio_a": 3.5, "baseband_ratio_b": 3.5, "lna_ratio": 10.0}
+    return values | changes
+
+
+def test_phase_margin_counts_the_angle_to_minus_one_past_a_wrap():
+    # The phase turns up from 0 through +180 deg and crosses unity at +265 deg, which is -95 deg
+    frequency = np.logspace(3, 9, 601)
+    share = np.log10(frequency / 1e3) / 6
+    magnitude = 28 * 10 ** (-3 * share)
+    phase = np.radians(265 * np.log(magnitude / 28) / np.log(1 / 28))
+    margin = figures.phase_margin({"frequency": frequency, "loop": magnitude * np.exp(1j * phase)})
+    print("margin past a wrap", margin)
+    assert margin == pytest.approx(85.0, abs=0.2)
+
+
+def write_loop(path, name, table):
+    rows = [f"frequency {name} {name}"]
+    rows += [f"{f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(table["frequency"], table["loop"])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_loops_names_each_margin_by_its_file(tmp_path):
+    write_loop(tmp_path / "loop.txt", "loop", loop_table(1000, (1e4, 1e7)))
+    write_loop(tmp_path / "loop_vcmi.txt", "loop_vcmi", loop_table(100, (1e4, 1e9)))
+    margins = figures.loops(tmp_path)
+    print("loop margins", margins)
+    assert set(margins) == {"pm_deg", "pm_vcmi_deg"}
+    assert 45 < margins["pm_deg"] < 60
+    assert margins["pm_vcmi_deg"] > 80
+    (tmp_path / "loop.txt").unlink()
+    with pytest.raises(figures.BadData):
+        figures.loops(tmp_path)
+
+
+def test_cascade_of_a_noiseless_chain_is_the_lna_alone():
+    result = figures.cascade(cascade_values(lna_added_psd=1e-16), 50.0)
+    assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert result["cg_estimate_db"] == pytest.approx(20 * math.log10(2 / math.pi * 0.7 * 3.5 * 10), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cascade_adds_baseband_noise_over_twice_the_conversion_gain(order):
+    psd = [6e-16, 2e-16][::order]
+    values = cascade_values(baseband_psd_a=psd[0], baseband_psd_b=psd[1], mixer_ratio_a=math.pi / 2,
+                            mixer_ratio_b=math.pi / 2, baseband_ratio_a=[0.5, 1.5][::order][0],
+                            baseband_ratio_b=[0.5, 1.5][::order][1])
+    # Mean gain 1, mean baseband noise 4e-16, source noise from both sidebands: F = 1 + 4 / 2
+    assert figures.cascade(values, 50.0)["nf_dsb_db"] == pytest.approx(10 * math.log10(3), abs=1e-9)
+
+
+def test_missing_or_garbled_data_fails(tmp_path):
+    with pytest.raises(figures.BadData):
+        figures.read_table(tmp_path / "absent.txt")
+    with pytest.raises(figures.BadData):
+        figures.read_table(CASES / "garbled_chain.txt")
+    with pytest.raises(figures.BadData):
+        figures.read_values(CASES / "garbled_values.txt")
+    assert figures.main(["chain", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert figures.main(["chain", "--dir", str(CASES), "--vdd", "nan"]) == 1
+
+
+def test_read_table_pairs_complex_columns():
+    table = figures.read_table(CASES / "complex_ac.txt")
+    assert table["a"][1] == pytest.approx(0.5 - 0.25j)
+    assert table["frequency"][0] == pytest.approx(1e3)

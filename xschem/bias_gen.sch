@@ -1,0 +1,284 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Bias generator: reference, replica loop, DC levels} 0 -400 0 0 0.5 0.5 {}
+C {iopin.sym} -800 -40 0 0 {name=p1 lab=vbn}
+C {iopin.sym} -800 0 0 0 {name=p2 lab=vbp}
+C {iopin.sym} -800 40 0 0 {name=p3 lab=vmix}
+C {iopin.sym} -800 80 0 0 {name=p4 lab=vcmi}
+C {iopin.sym} -800 120 0 0 {name=p5 lab=vbb}
+C {iopin.sym} -800 160 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -800 200 0 0 {name=p7 lab=vss}
+T {beta-multiplier reference} 0 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l1 lab=nref}
+C {lab_pin.sym} -20 300 0 0 {name=l2 lab=nref}
+C {lab_pin.sym} 20 330 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
+T {diode, 38 uA, density of the CS unit} 40 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 0 {name=l5 lab=vpr}
+C {lab_pin.sym} 280 300 0 0 {name=l6 lab=nref}
+C {lab_pin.sym} 320 330 0 0 {name=l7 lab=nrs}
+C {lab_pin.sym} 320 300 0 0 {name=l8 lab=vss}
+T {8 times M1, R1 sets its gm} 340 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 450 0 0 {name=R1 w=1u l=11.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 420 0 0 {name=l9 lab=nrs}
+C {lab_pin.sym} 300 480 0 0 {name=l10 lab=vss}
+T {2.9 kohm, rppd for a flat temperature drift} 340 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M3 l=0.5u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 0 {name=l11 lab=nref}
+C {lab_pin.sym} -20 100 0 0 {name=l12 lab=vpr}
+C {lab_pin.sym} 20 70 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 20 100 0 0 {name=l14 lab=vdd}
+T {mirror, 9 units of 4 uA} 40 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=M4 l=0.5u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 130 0 0 {name=l15 lab=vpr}
+C {lab_pin.sym} 280 100 0 0 {name=l16 lab=vpr}
+C {lab_pin.sym} 320 70 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 320 100 0 0 {name=l18 lab=vdd}
+T {mirror diode} 340 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C6 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 70 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 500 130 0 0 {name=l20 lab=vpr}
+T {0.95 pF, holds vpr to vdd at power-up and for supply noise} 540 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 450 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 420 0 0 {name=l21 lab=nref}
+C {lab_pin.sym} 500 480 0 0 {name=l22 lab=vss}
+T {0.6 pF, decouples nref} 540 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 700 270 0 0 {name=l23 lab=nref}
+C {lab_pin.sym} 700 330 0 0 {name=l24 lab=vss}
+T {wire load} 740 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 850 300 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 850 270 0 0 {name=l25 lab=vpr}
+C {lab_pin.sym} 850 330 0 0 {name=l26 lab=vss}
+T {start-up} 0 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 730 0 0 {name=l27 lab=su}
+C {lab_pin.sym} -20 700 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 20 670 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 20 700 0 0 {name=l30 lab=vdd}
+T {weak pull-up of su, under 1 uA} 40 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=l31 lab=su}
+C {lab_pin.sym} 280 700 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 320 730 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 320 700 0 0 {name=l34 lab=vss}
+T {pulls su low once vbn is up} 340 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 670 0 0 {name=l35 lab=vpr}
+C {lab_pin.sym} 580 700 0 0 {name=l36 lab=su}
+C {lab_pin.sym} 620 730 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 620 700 0 0 {name=l38 lab=vss}
+T {start-up: pulls vpr low while su is high} 640 680 0 0 0.15 0.15 {}
+T {vbn and vbb} 1000 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M8 l=0.5u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 130 0 0 {name=l39 lab=vbn}
+C {lab_pin.sym} 980 100 0 0 {name=l40 lab=vpr}
+C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1020 100 0 0 {name=l42 lab=vdd}
+T {unit current, 2 times the reference} 1040 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M9 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=l43 lab=vbn}
+C {lab_pin.sym} 980 300 0 0 {name=l44 lab=vbn}
+C {lab_pin.sym} 1020 330 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1020 300 0 0 {name=l46 lab=vss}
+T {diode copy of the CS unit, sets vbn} 1040 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=M10 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 0 {name=l47 lab=vbb}
+C {lab_pin.sym} 1280 100 0 0 {name=l48 lab=vpr}
+C {lab_pin.sym} 1320 70 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1320 100 0 0 {name=l50 lab=vdd}
+T {20 uA} 1340 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 0 {name=l51 lab=vbb}
+C {lab_pin.sym} 1280 300 0 0 {name=l52 lab=vbb}
+C {lab_pin.sym} 1320 330 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1320 300 0 0 {name=l54 lab=vss}
+T {copy of the CMFB amplifier input device} 1340 280 0 0 0.15 0.15 {}
+T {CS branch replica and vbp loop} 1800 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[1:0] w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 20 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1800 80 0 0 {name=l56 lab=srep}
+T {LNA degeneration unit} 1840 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=rep}
+C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=srep}
+C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
+T {LNA PMOS unit} 1840 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l61 lab=rep}
+C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vbn}
+C {lab_pin.sym} 1820 430 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1820 400 0 0 {name=l64 lab=vss}
+T {CS unit, drain held at 0.35 vdd} 1840 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2000 370 0 0 {name=l65 lab=rep}
+C {lab_pin.sym} 2000 430 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 50 0 0 {name=M14 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 80 0 0 {name=l67 lab=tail}
+C {lab_pin.sym} 2530 50 0 0 {name=l68 lab=vpr}
+C {lab_pin.sym} 2570 20 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 2570 50 0 0 {name=l70 lab=vdd}
+T {tail 12 uA} 2590 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 250 0 0 {name=M15 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 280 0 0 {name=l71 lab=oa}
+C {lab_pin.sym} 2380 250 0 0 {name=l72 lab=rep}
+C {lab_pin.sym} 2420 220 0 0 {name=l73 lab=tail}
+C {lab_pin.sym} 2420 250 0 0 {name=l74 lab=vdd}
+T {senses the replica drain} 2440 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 250 0 0 {name=M16 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 280 0 0 {name=l75 lab=vbp}
+C {lab_pin.sym} 2680 250 0 0 {name=l76 lab=ref35}
+C {lab_pin.sym} 2720 220 0 0 {name=l77 lab=tail}
+C {lab_pin.sym} 2720 250 0 0 {name=l78 lab=vdd}
+T {0.35 vdd from the divider} 2740 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 450 0 0 {name=M17 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 420 0 0 {name=l79 lab=oa}
+C {lab_pin.sym} 2380 450 0 0 {name=l80 lab=oa}
+C {lab_pin.sym} 2420 480 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 2420 450 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 450 0 0 {name=M18 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 420 0 0 {name=l83 lab=vbp}
+C {lab_pin.sym} 2680 450 0 0 {name=l84 lab=oa}
+C {lab_pin.sym} 2720 480 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 2720 450 0 0 {name=l86 lab=vss}
+T {wide, low saturation voltage for vbp near 0.2 V} 2740 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 450 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2900 420 0 0 {name=l87 lab=oa}
+C {lab_pin.sym} 2900 480 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3050 450 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3050 420 0 0 {name=l89 lab=tail}
+C {lab_pin.sym} 3050 480 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 220 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 3200 280 0 0 {name=l92 lab=vbp}
+T {1 pF, vbp pole with the LNA decoupling} 3240 230 0 0 0.15 0.15 {}
+T {divider: vmix 0.25, ref35 0.35, ref70 0.70 of vdd} 3600 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 3600 100 0 0 {name=R10 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 70 0 0 {name=l93 lab=dv1}
+C {lab_pin.sym} 3600 130 0 0 {name=l94 lab=vss}
+T {one of 20 equal segments, 2.2 uA} 3640 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 3720 100 0 0 {name=R11 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3720 70 0 0 {name=l95 lab=dv2}
+C {lab_pin.sym} 3720 130 0 0 {name=l96 lab=dv1}
+C {sg13g2_pr/rhigh.sym} 3840 100 0 0 {name=R12 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3840 70 0 0 {name=l97 lab=dv3}
+C {lab_pin.sym} 3840 130 0 0 {name=l98 lab=dv2}
+C {sg13g2_pr/rhigh.sym} 3960 100 0 0 {name=R13 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3960 70 0 0 {name=l99 lab=dv4}
+C {lab_pin.sym} 3960 130 0 0 {name=l100 lab=dv3}
+C {sg13g2_pr/rhigh.sym} 4080 100 0 0 {name=R14 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4080 70 0 0 {name=l101 lab=vmix}
+C {lab_pin.sym} 4080 130 0 0 {name=l102 lab=dv4}
+C {sg13g2_pr/rhigh.sym} 4200 100 0 0 {name=R15 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 70 0 0 {name=l103 lab=dv6}
+C {lab_pin.sym} 4200 130 0 0 {name=l104 lab=vmix}
+C {sg13g2_pr/rhigh.sym} 4320 100 0 0 {name=R16 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4320 70 0 0 {name=l105 lab=ref35}
+C {lab_pin.sym} 4320 130 0 0 {name=l106 lab=dv6}
+C {sg13g2_pr/rhigh.sym} 4440 100 0 0 {name=R17 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4440 70 0 0 {name=l107 lab=dv8}
+C {lab_pin.sym} 4440 130 0 0 {name=l108 lab=ref35}
+C {sg13g2_pr/rhigh.sym} 4560 100 0 0 {name=R18 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4560 70 0 0 {name=l109 lab=dv9}
+C {lab_pin.sym} 4560 130 0 0 {name=l110 lab=dv8}
+C {sg13g2_pr/rhigh.sym} 4680 100 0 0 {name=R19 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 70 0 0 {name=l111 lab=dv10}
+C {lab_pin.sym} 4680 130 0 0 {name=l112 lab=dv9}
+C {sg13g2_pr/rhigh.sym} 3600 300 0 0 {name=R20 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l113 lab=dv11}
+C {lab_pin.sym} 3600 330 0 0 {name=l114 lab=dv10}
+C {sg13g2_pr/rhigh.sym} 3720 300 0 0 {name=R21 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3720 270 0 0 {name=l115 lab=dv12}
+C {lab_pin.sym} 3720 330 0 0 {name=l116 lab=dv11}
+C {sg13g2_pr/rhigh.sym} 3840 300 0 0 {name=R22 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3840 270 0 0 {name=l117 lab=dv13}
+C {lab_pin.sym} 3840 330 0 0 {name=l118 lab=dv12}
+C {sg13g2_pr/rhigh.sym} 3960 300 0 0 {name=R23 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3960 270 0 0 {name=l119 lab=ref70}
+C {lab_pin.sym} 3960 330 0 0 {name=l120 lab=dv13}
+C {sg13g2_pr/rhigh.sym} 4080 300 0 0 {name=R24 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4080 270 0 0 {name=l121 lab=dv15}
+C {lab_pin.sym} 4080 330 0 0 {name=l122 lab=ref70}
+C {sg13g2_pr/rhigh.sym} 4200 300 0 0 {name=R25 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 270 0 0 {name=l123 lab=dv16}
+C {lab_pin.sym} 4200 330 0 0 {name=l124 lab=dv15}
+C {sg13g2_pr/rhigh.sym} 4320 300 0 0 {name=R26 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4320 270 0 0 {name=l125 lab=dv17}
+C {lab_pin.sym} 4320 330 0 0 {name=l126 lab=dv16}
+C {sg13g2_pr/rhigh.sym} 4440 300 0 0 {name=R27 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4440 270 0 0 {name=l127 lab=dv18}
+C {lab_pin.sym} 4440 330 0 0 {name=l128 lab=dv17}
+C {sg13g2_pr/rhigh.sym} 4560 300 0 0 {name=R28 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4560 270 0 0 {name=l129 lab=dv19}
+C {lab_pin.sym} 4560 330 0 0 {name=l130 lab=dv18}
+C {sg13g2_pr/rhigh.sym} 4680 300 0 0 {name=R29 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4680 270 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 4680 330 0 0 {name=l132 lab=dv19}
+C {sg13g2_pr/cap_cmim.sym} 3600 600 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 570 0 0 {name=l133 lab=vmix}
+C {lab_pin.sym} 3600 630 0 0 {name=l134 lab=vss}
+T {holds vmix against LO feedthrough} 3640 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 600 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 3900 570 0 0 {name=l135 lab=ref35}
+C {lab_pin.sym} 3900 630 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 570 0 0 {name=l137 lab=ref70}
+C {lab_pin.sym} 4200 630 0 0 {name=l138 lab=vss}
+T {vcmi: replica of one pair device, R_L and tail} 5000 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5000 50 0 0 {name=R3 w=2u l=26.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 20 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 5000 80 0 0 {name=l140 lab=bd}
+T {4 R_L, 0.3 vdd across it} 5040 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 250 0 0 {name=M19 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 220 0 0 {name=l141 lab=bd}
+C {lab_pin.sym} 4980 250 0 0 {name=l142 lab=vcmi}
+C {lab_pin.sym} 5020 280 0 0 {name=l143 lab=bt}
+C {lab_pin.sym} 5020 250 0 0 {name=l144 lab=vss}
+T {copy of a baseband pair device, 100 uA} 5040 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 5000 450 0 0 {name=R4 w=2u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 420 0 0 {name=l145 lab=bt}
+C {lab_pin.sym} 5000 480 0 0 {name=l146 lab=vss}
+T {tail replica, 0.2 V at tt} 5040 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 550 0 0 {name=M20 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 520 0 0 {name=l147 lab=ctail}
+C {lab_pin.sym} 5380 550 0 0 {name=l148 lab=nref}
+C {lab_pin.sym} 5420 580 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 5420 550 0 0 {name=l150 lab=vss}
+T {tail from the reference} 5440 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 350 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 320 0 0 {name=l151 lab=ob}
+C {lab_pin.sym} 5280 350 0 0 {name=l152 lab=bd}
+C {lab_pin.sym} 5320 380 0 0 {name=l153 lab=ctail}
+C {lab_pin.sym} 5320 350 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 350 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 320 0 0 {name=l155 lab=vcmi}
+C {lab_pin.sym} 5580 350 0 0 {name=l156 lab=ref70}
+C {lab_pin.sym} 5620 380 0 0 {name=l157 lab=ctail}
+C {lab_pin.sym} 5620 350 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 150 0 0 {name=M23 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 180 0 0 {name=l159 lab=ob}
+C {lab_pin.sym} 5280 150 0 0 {name=l160 lab=ob}
+C {lab_pin.sym} 5320 120 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 5320 150 0 0 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 150 0 0 {name=M24 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 180 0 0 {name=l163 lab=vcmi}
+C {lab_pin.sym} 5580 150 0 0 {name=l164 lab=ob}
+C {lab_pin.sym} 5620 120 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 5620 150 0 0 {name=l166 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 5900 250 0 0 {name=C5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 5900 220 0 0 {name=l167 lab=vcmi}
+C {lab_pin.sym} 5900 280 0 0 {name=l168 lab=vss}
+T {1.4 pF, dominant pole of the vcmi loop} 5940 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 6100 250 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 6100 220 0 0 {name=l169 lab=bd}
+C {lab_pin.sym} 6100 280 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6250 250 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 6250 220 0 0 {name=l171 lab=ob}
+C {lab_pin.sym} 6250 280 0 0 {name=l172 lab=vss}
