@@ -47,13 +47,14 @@ First review
      - serious
      - The CMFB sets the pair's tail current, vbb biases the CMFB amplifier only, and vcmi comes from a
        diode-connected copy of a pair device on a 0.2 V tail replica.
-     - headroom bench at every corner (row dc_headroom), rows cmfb_stability and conversion_gain
+     - headroom bench at every corner (rows dc_headroom, dc_mismatch_tail), rows cmfb_stability and
+       conversion_gain
    * - 5
      - Degeneration sized at slow_cold left the PMOS sources 80 mV at slow_hot, where the constant-gm
        bias draws 1.35 times the typical current, and the replica loop railed.
      - serious
      - Every DC rule is checked at all four corners, and the degeneration is sized at slow_hot.
-     - headroom bench at slow_hot (row dc_headroom), row bias_loop_stability
+     - headroom bench at slow_hot (rows dc_headroom, dc_mismatch_pmos), row bias_loop_stability
    * - 6
      - The start-up time was taken against the run's own final current, so a reference that never
        started passed, and an early settled one gave a negative time.
@@ -107,7 +108,8 @@ Second review
      - serious
      - The saturation margins must hold at 3 sigma of mismatch, and the replica is sized for that. The
        noise figure and S11 are also held over the 30 mismatch samples of the lna bench.
-     - rows dc_headroom_mismatch, lna_nf_mismatch and s11_mismatch
+     - rows dc_mismatch_cg to dc_mismatch_cmfb_tail, lna_nf_mismatch and s11_mismatch. lna_nf_mismatch
+       is missed at slow_hot and stays open in ``signoff/pending``
    * - 12
      - The start-up time stopped at the first entry into tolerance, so an overshoot to 140 % or a
        start-up device that never released still read 0.4 us.
@@ -115,3 +117,53 @@ Second review
      - The figure runs to the last instant at which any of the three quantities is out of tolerance, and
        is the whole run length if any is out at the end of the run.
      - startup bench, row bias_startup, and the tests of ``settle`` in ``tests/test_figures.py``
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut departed from the plan in three places: a resistor from vdd to out_p with
+a trim capacitor in the balun, an amplifier-held replica for vcmi, and a reference that is not constant-gm
+on this kit. A reviewer who had no part in the cut read the plan and the netlists and ran the project's
+benches and its own decks at and between the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The reference gives the most LNA current with fast devices when hot (1.28 times tt at ff, 85 C,
+       1.08 V, against 0.78 at slow_hot), a point that none of the four corners holds. There vbp falls to
+       0.19 V, and under mismatch the PMOS sources and the replica amplifier's output device leave their
+       margins (mean less 3 sigma of -45 and -41 mV).
+     - serious
+     - None in this release. A temperature-flat LNA current, or degeneration and amplifier sizing at
+       that point, is left to the corner work, and noise has little room for less degeneration.
+     - rows dc_headroom_hot_low_supply, dc_hot_low_supply_mismatch_pmos and
+       dc_hot_low_supply_mismatch_amp, open in ``signoff/pending``
+   * - 14
+     - The headroom bench built its list of margins with ngspice's ``compose``, which reads "191 -65.9"
+       as a subtraction, so a negative margin could vanish from the least one.
+     - serious
+     - The margins are now filled into vectors element by element, and every rule is printed as its own
+       figure with its own mismatch row.
+     - headroom bench, rows dc_mismatch_cg to dc_mismatch_cmfb_tail
+   * - 15
+     - The baseband tail device was 42 mV out of saturation at slow_hot, and the vcmi amplifier's output
+       device leaves saturation hot at the high supply. No row held either.
+     - minor
+     - The tail device is now 80u/0.2u, which leaves it 9 mV in saturation at slow_hot. The vcmi
+       amplifier is not changed in this release.
+     - rows dc_tail_device, dc_vcmi_amp, dc_vcmi_amp_hot (open) and vcmi_loop_stability
+   * - 16
+     - The resistor from vdd to out_p adds 0.6 mS of common-mode conductance on one output, so the
+       peripheral network is no longer purely differential as the specification describes it.
+     - minor
+     - None in this release. Without it the CS needs about 10 more unit fingers to null the phase
+       error, at a cost in current and noise. The departure is recorded for the owner of the
+       specification.
+     - lna bench at every corner (balance and noise rows)

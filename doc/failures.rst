@@ -69,6 +69,11 @@ Chain bench too slow
    and the bias mirrors are single multi-finger devices, which leaves 84. With a 10 ps step limit at
    the default reltol the run takes under 3 minutes and its gain is within 0.06 dB of the slow run.
 
+Negative margins hidden by compose
+   The headroom bench first gathered its margins with ngspice's ``compose``, which reads a list such as
+   "191 -65.9" as one subtraction, so a negative margin could disappear from the least one. The margins
+   are now filled into vectors element by element.
+
 Phase margin read past a phase wrap
    The vbp loop gain turns up through +180 deg below its unity crossing, so a phase unwrapped from DC
    read 443 deg at the crossing. The margin is now the angle between T and -1 at the crossing, which
@@ -85,6 +90,11 @@ Gain below its budget
    it adds positive feedback that the reviewed plan does not hold, so it was taken out again. The gain
    is set by gm/Id times 0.3 vdd, so larger loads do not help. No specification row rests on this
    budget, and the chain keeps a wide margin on its 16 dB of conversion gain.
+
+Tail device out of saturation
+   The first tail device (40u/0.3u) carried 0.8 mA at a Vds of 0.18 V at slow_hot, 42 mV below its
+   saturation voltage. At 80u/0.2u it keeps 9 mV there and 45 mV at tt. Its larger gm lowers the CMFB
+   phase margin at fast_cold from 58 to 51 deg.
 
 CMFB input pair in triode
    With PMOS diode loads of 2u/1u the CMFB amplifier's input pair had only 40 to 80 mV of Vds, because

@@ -1,0 +1,72 @@
+"""Results table from a signoff run"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+
+
+def rows_of(config):
+    """Spec rows of a configuration and the files that it includes, in order."""
+    settings = tomllib.loads(Path(config).read_text())
+    found = []
+    if "include" in settings:
+        found += rows_of(settings["include"])
+    return found + settings.get("spec", [])
+
+
+def margin(row, value):
+    sides = [value - row["min"]] if "min" in row else []
+    sides += [row["max"] - value] if "max" in row else []
+    return min(sides) if sides else 0.0
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the README's results table from a signoff run's values.csv")
+    parser.add_argument("config", nargs="?", default="signoff/rxfe.toml")
+    parser.add_argument("--values", default="build/signoff/rxfe/spec/values.csv")
+    args = parser.parse_args(argv)
+    values = Path(args.values)
+    if not values.is_file():
+        print(f"results_table: no {values}; run signoff first", file=sys.stderr)
+        return 1
+
+    # Keep the worst value of each row at each corner
+    rows = {row["name"]: row for row in rows_of(args.config)}
+    worst = {}
+    with values.open() as file:
+        for record in csv.DictReader(file):
+            row = rows.get(record["row"])
+            corner = record["where"].replace(",", " ").split()[0]
+            if row is None or corner not in CORNERS:
+                continue
+            value = float(record["value"])
+            key = (record["row"], corner)
+            if key not in worst or margin(row, value) < margin(row, worst[key][0]):
+                worst[key] = (value, record["netlist"])
+
+    # Print one line a row, in the order of the configuration
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, row in rows.items():
+        cells = [f"{worst[name, corner][0]:.4g}" if (name, corner) in worst else "" for corner in CORNERS]
+        sources = sorted({worst[name, corner][1] for corner in CORNERS if (name, corner) in worst})
+        if not any(cells):
+            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+        kind = " (stretch)" if row.get("stretch") else ""
+        print(f"| {name}{kind} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+              + f" | {', '.join(sources) or 'none'} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
