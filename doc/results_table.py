@@ -30,6 +30,16 @@ def limit_text(row):
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
+def conditions(row):
+    """The row's own temperature and supply, which replace the corner's."""
+    parts = []
+    for name, unit in (("temp", "C"), ("vdd", "V")):
+        if name in row.get("at", {}):
+            values = row["at"][name] if isinstance(row["at"][name], list) else [row["at"][name]]
+            parts.append(" and ".join(f"{value:g}" for value in values) + f" {unit}")
+    return f", at {', '.join(parts)}" if parts else ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the README's results table from a signoff run's values.csv")
     parser.add_argument("config", nargs="?", default="signoff/rxfe.toml")
@@ -55,16 +65,18 @@ def main(argv=None):
                 worst[key] = (value, record["netlist"])
 
     # Print one line a row, in the order of the configuration
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From | Met |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, row in rows.items():
         cells = [f"{worst[name, corner][0]:.4g}" if (name, corner) in worst else "" for corner in CORNERS]
         sources = sorted({worst[name, corner][1] for corner in CORNERS if (name, corner) in worst})
         if not any(cells):
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
-        kind = " (stretch)" if row.get("stretch") else ""
-        print(f"| {name}{kind} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-              + f" | {', '.join(sources) or 'none'} |")
+        found = [worst[name, corner][0] for corner in CORNERS if (name, corner) in worst]
+        met = "not run" if not found else "yes" if all(margin(row, value) >= 0 for value in found) else "no"
+        label = name + " (stretch)" * bool(row.get("stretch")) + conditions(row)
+        print(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+              + f" | {', '.join(sources) or 'none'} | {met} |")
     return 0
 
 
