@@ -123,8 +123,8 @@ Review of the first cut
 
 The first transistor-level cut departed from the plan in three places: a resistor from vdd to out_p with
 a trim capacitor in the balun, an amplifier-held replica for vcmi, and a reference that is not constant-gm
-on this kit. A reviewer who had no part in the cut read the plan and the netlists and ran the project's
-benches and its own decks at and between the corners.
+on this kit. These changes were then reviewed apart from their design: the plan and the netlists were
+read, and the project's benches and separate decks were run at the corners and between them.
 
 .. list-table::
    :header-rows: 1
