@@ -67,14 +67,10 @@ let margin_pair_mv[7] = 1000 * (@n.xrx.xbb.xm8.nsg13_lv_nmos[vds] - @n.xrx.xbb.x
 let margin_pair_mv = vecmin(margin_pair_mv)
 
 * Baseband pair tail at 150 mV
-let margin_tail_mv = vector(1)
-let margin_tail_mv[0] = 1000 * (v(xrx.xbb.tail) - 0.15)
-let margin_tail_mv = vecmin(margin_tail_mv)
+let margin_tail_mv = 1000 * (v(xrx.xbb.tail) - 0.15)
 
 * CMFB amplifier tail at 100 mV
-let margin_cmfb_tail_mv = vector(1)
-let margin_cmfb_tail_mv[0] = 1000 * (v(xrx.xbb.ct) - 0.1)
-let margin_cmfb_tail_mv = vecmin(margin_cmfb_tail_mv)
+let margin_cmfb_tail_mv = 1000 * (v(xrx.xbb.ct) - 0.1)
 
 * Least margin of the rules above
 let headroom_mv = vector(8)
@@ -91,9 +87,7 @@ let headroom_mv = vecmin(headroom_mv)
 * Devices that the rules above leave out
 
 * Baseband tail device in saturation
-let margin_tail_device_mv = vector(1)
-let margin_tail_device_mv[0] = 1000 * (@n.xrx.xbb.xm9.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm9.nsg13_lv_nmos[vdss])
-let margin_tail_device_mv = vecmin(margin_tail_device_mv)
+let margin_tail_device_mv = 1000 * (@n.xrx.xbb.xm9.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm9.nsg13_lv_nmos[vdss])
 
 * vcmi replica and amplifier devices in saturation
 let margin_vcmi_amp_mv = vector(6)

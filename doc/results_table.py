@@ -68,12 +68,12 @@ def main(argv=None):
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From | Met |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, row in rows.items():
-        cells = [f"{worst[name, corner][0]:.4g}" if (name, corner) in worst else "" for corner in CORNERS]
-        sources = sorted({worst[name, corner][1] for corner in CORNERS if (name, corner) in worst})
-        if not any(cells):
+        found = {corner: worst[name, corner] for corner in CORNERS if (name, corner) in worst}
+        cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in CORNERS]
+        if not found:
             cells = ["not run"] + [""] * (len(CORNERS) - 1)
-        found = [worst[name, corner][0] for corner in CORNERS if (name, corner) in worst]
-        met = "not run" if not found else "yes" if all(margin(row, value) >= 0 for value in found) else "no"
+        sources = sorted({source for _, source in found.values()})
+        met = "not run" if not found else "yes" if all(margin(row, value) >= 0 for value, _ in found.values()) else "no"
         label = name + " (stretch)" * bool(row.get("stretch")) + conditions(row)
         print(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
               + f" | {', '.join(sources) or 'none'} | {met} |")
