@@ -89,7 +89,7 @@ failing item is listed in `signoff/pending`.
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/rxfe.toml BENCH --corner tt --out build/signoff/NAME -j 1`.
-`.ci/run` installs what it needs, runs `make test` and prints its elapsed time. The CI run of this landing took 208 s on an 8-core machine. It was not timed on 2 cores.
+`.ci/run` installs what it needs, runs `make test` and prints its elapsed time. The CI run of this landing took 213 s on an 8-core machine. It was not timed on 2 cores.
 
 ## Cells
 
