@@ -49,13 +49,6 @@ C {sg13g2_pr/cap_cmim.sym} 500 450 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 s
 C {lab_pin.sym} 500 420 0 0 {name=l21 lab=nref}
 C {lab_pin.sym} 500 480 0 0 {name=l22 lab=vss}
 T {0.6 pF, decouples nref} 540 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=l23 lab=nref}
-C {lab_pin.sym} 700 330 0 0 {name=l24 lab=vss}
-T {wire load} 740 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 850 300 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 850 270 0 0 {name=l25 lab=vpr}
-C {lab_pin.sym} 850 330 0 0 {name=l26 lab=vss}
 T {start-up} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M5 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 0 {name=l27 lab=su}
@@ -117,9 +110,6 @@ C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1820 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=l64 lab=vss}
 T {CS unit, drain held at 0.35 vdd} 1840 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 370 0 0 {name=l65 lab=rep}
-C {lab_pin.sym} 2000 430 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 50 0 0 {name=M14 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 80 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 2530 50 0 0 {name=l68 lab=vpr}
@@ -149,12 +139,6 @@ C {lab_pin.sym} 2680 450 0 0 {name=l84 lab=oa}
 C {lab_pin.sym} 2720 480 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 2720 450 0 0 {name=l86 lab=vss}
 T {wide, low saturation voltage for vbp near 0.2 V} 2740 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 450 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2900 420 0 0 {name=l87 lab=oa}
-C {lab_pin.sym} 2900 480 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3050 450 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3050 420 0 0 {name=l89 lab=tail}
-C {lab_pin.sym} 3050 480 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 220 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 3200 280 0 0 {name=l92 lab=vbp}
@@ -276,9 +260,3 @@ C {sg13g2_pr/cap_cmim.sym} 5900 250 0 0 {name=C5 model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 5900 220 0 0 {name=l167 lab=vcmi}
 C {lab_pin.sym} 5900 280 0 0 {name=l168 lab=vss}
 T {1.4 pF, dominant pole of the vcmi loop} 5940 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 6100 250 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 6100 220 0 0 {name=l169 lab=bd}
-C {lab_pin.sym} 6100 280 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6250 250 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 6250 220 0 0 {name=l171 lab=ob}
-C {lab_pin.sym} 6250 280 0 0 {name=l172 lab=vss}

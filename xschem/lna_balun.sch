@@ -98,22 +98,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=C5 model=cap_cmim w=50u l=50u m=1 
 C {lab_pin.sym} 400 1370 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 400 1430 0 0 {name=l50 lab=vbp}
 T {3.8 pF, vbp decoupling to vdd} 440 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l51 lab=out_p}
-C {lab_pin.sym} 0 1830 0 0 {name=l52 lab=vss}
-T {wire load} 40 1780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 250 1800 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 250 1770 0 0 {name=l53 lab=out_n}
-C {lab_pin.sym} 250 1830 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 1800 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 1770 0 0 {name=l55 lab=csg}
-C {lab_pin.sym} 500 1830 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1800 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 750 1770 0 0 {name=l57 lab=sp}
-C {lab_pin.sym} 750 1830 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1800 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 1770 0 0 {name=l59 lab=sn}
-C {lab_pin.sym} 1000 1830 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1250 1800 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1250 1770 0 0 {name=l61 lab=rfin}
-C {lab_pin.sym} 1250 1830 0 0 {name=l62 lab=vss}
