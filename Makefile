@@ -21,6 +21,8 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # Run the chain at one corner and print its figures
 sim: netlists
+	@echo "Running the chain bench at $(CORNER): a 150 ns transient of the whole receiver, one thread,"
+	@echo "about 1 minute of CPU at tt on the schematic. The figures print when it ends."
 	signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1
 
 unit:

@@ -29,11 +29,12 @@ cadc_n bb_n 0 1p
 
 .save v(bb_p) v(bb_n) v(rfin) i(vsupply)
 
-* Settle for 200 ns, then keep exactly two baseband periods
+* Settle for 50 ns, then keep exactly two baseband periods
 * A 10 ps step limit at the default reltol gave 0.06 dB more than reltol=1e-4 with 5 ps,
-* in half the CPU time.
+* in half the CPU time. Settling for 50 ns instead of 200 ns moved cg_db by under 0.001 dB
+* at tt, slow_hot and fast_cold.
 .option method=gear
-.tran 2p 300n 200n 10p
+.tran 2p 150n 50n 10p
 
 .control
 run

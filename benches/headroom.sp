@@ -11,41 +11,63 @@ rsource 0 rfin 50
 
 .include static_lo.inc
 
+* Copies of the drawn cells' devices
+* The devices of a drawn cell are renumbered by extraction, so their own operating point can't be
+* read. Each copy is one instance of the same size with its own mismatch draw, held at the real
+* device's terminal voltages, and gives the saturation voltage there.
+.subckt copy_nmos d g s b w=1u l=0.13u ng=1
+edrain dc 0 d 0 1
+egate gc 0 g 0 1
+esource sc 0 s 0 1
+ebulk bc 0 b 0 1
+xdevice dc gc sc bc sg13_lv_nmos w={w} l={l} ng={ng}
+.ends copy_nmos
+
+.subckt copy_pmos d g s b w=1u l=0.13u ng=1
+edrain dc 0 d 0 1
+egate gc 0 g 0 1
+esource sc 0 s 0 1
+ebulk bc 0 b 0 1
+xdevice dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
+.ends copy_pmos
+
+* Balun LNA
+xcg xrx.lna_p xrx.vbn rfin 0 copy_nmos w=50u l=0.13u ng=20
+xcs xrx.lna_n xrx.xlna.csg 0 0 copy_nmos w=60u l=0.13u ng=24
+xpmos_p xrx.lna_p xrx.vbp xrx.xlna.sp vdd copy_pmos w=24u l=0.13u ng=6
+xpmos_n xrx.lna_n xrx.vbp xrx.xlna.sn vdd copy_pmos w=48u l=0.13u ng=12
+
+* Replica amplifier output devices
+xamp_n xrx.vbp xrx.xbias.oa 0 0 copy_nmos w=16u l=0.5u ng=4
+xamp_p xrx.vbp xrx.xbias.ref35 xrx.xbias.tail vdd copy_pmos w=20u l=0.5u ng=4
+
+* vcmi replica and amplifier
+xvcmi_pair xrx.xbias.bd xrx.vcmi xrx.xbias.bt 0 copy_nmos w=10u l=0.4u ng=2
+xvcmi_tail xrx.xbias.ctail xrx.xbias.nref 0 0 copy_nmos w=2.5u l=0.13u ng=1
+xvcmi_in xrx.xbias.ob xrx.xbias.bd xrx.xbias.ctail 0 copy_nmos w=4u l=0.5u ng=1
+xvcmi_ref xrx.vcmi xrx.xbias.ref70 xrx.xbias.ctail 0 copy_nmos w=4u l=0.5u ng=1
+xvcmi_load xrx.xbias.ob xrx.xbias.ob vdd vdd copy_pmos w=8u l=0.5u ng=1
+xvcmi_out xrx.vcmi xrx.xbias.ob vdd vdd copy_pmos w=8u l=0.5u ng=1
+
 .control
 op
 
 * CG 100 mV beyond saturation
-let margin_cg_mv = vector(4)
-let margin_cg_mv[0] = 1000 * (@n.xrx.xlna.xm1a.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1a.nsg13_lv_nmos[vdss] - 0.1)
-let margin_cg_mv[1] = 1000 * (@n.xrx.xlna.xm1b.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1b.nsg13_lv_nmos[vdss] - 0.1)
-let margin_cg_mv[2] = 1000 * (@n.xrx.xlna.xm1c.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1c.nsg13_lv_nmos[vdss] - 0.1)
-let margin_cg_mv[3] = 1000 * (@n.xrx.xlna.xm1d.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1d.nsg13_lv_nmos[vdss] - 0.1)
-let margin_cg_mv = vecmin(margin_cg_mv)
+let margin_cg_mv = 1000 * (v(xrx.lna_p) - v(rfin) - @n.xcg.xdevice.nsg13_lv_nmos[vdss] - 0.1)
 
 * CS in saturation
-let margin_cs_mv = vector(4)
-let margin_cs_mv[0] = 1000 * (@n.xrx.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2a.nsg13_lv_nmos[vdss])
-let margin_cs_mv[1] = 1000 * (@n.xrx.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2b.nsg13_lv_nmos[vdss])
-let margin_cs_mv[2] = 1000 * (@n.xrx.xlna.xm2c.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2c.nsg13_lv_nmos[vdss])
-let margin_cs_mv[3] = 1000 * (@n.xrx.xlna.xm2d.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2d.nsg13_lv_nmos[vdss])
-let margin_cs_mv = vecmin(margin_cs_mv)
+let margin_cs_mv = 1000 * (v(xrx.lna_n) - @n.xcs.xdevice.nsg13_lv_nmos[vdss])
 
 * PMOS sources 100 mV beyond saturation
-let margin_pmos_mv = vector(8)
-let margin_pmos_mv[0] = 1000 * (abs(@n.xrx.xlna.xm5a.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm5a.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[1] = 1000 * (abs(@n.xrx.xlna.xm5b.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm5b.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[2] = 1000 * (abs(@n.xrx.xlna.xm5c.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm5c.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[3] = 1000 * (abs(@n.xrx.xlna.xm5d.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm5d.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[4] = 1000 * (abs(@n.xrx.xlna.xm6a.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm6a.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[5] = 1000 * (abs(@n.xrx.xlna.xm6b.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm6b.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[6] = 1000 * (abs(@n.xrx.xlna.xm6c.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm6c.nsg13_lv_pmos[vdss]) - 0.1)
-let margin_pmos_mv[7] = 1000 * (abs(@n.xrx.xlna.xm6d.nsg13_lv_pmos[vds]) - abs(@n.xrx.xlna.xm6d.nsg13_lv_pmos[vdss]) - 0.1)
+let margin_pmos_mv = vector(2)
+let margin_pmos_mv[0] = 1000 * (v(xrx.xlna.sp) - v(xrx.lna_p) - abs(@n.xpmos_p.xdevice.nsg13_lv_pmos[vdss]) - 0.1)
+let margin_pmos_mv[1] = 1000 * (v(xrx.xlna.sn) - v(xrx.lna_n) - abs(@n.xpmos_n.xdevice.nsg13_lv_pmos[vdss]) - 0.1)
 let margin_pmos_mv = vecmin(margin_pmos_mv)
 
 * Replica amplifier output devices in saturation
 let margin_amp_mv = vector(2)
-let margin_amp_mv[0] = 1000 * (@n.xrx.xbias.xm18.nsg13_lv_nmos[vds] - @n.xrx.xbias.xm18.nsg13_lv_nmos[vdss])
-let margin_amp_mv[1] = 1000 * (abs(@n.xrx.xbias.xm16.nsg13_lv_pmos[vds]) - abs(@n.xrx.xbias.xm16.nsg13_lv_pmos[vdss]))
+let margin_amp_mv[0] = 1000 * (v(xrx.vbp) - @n.xamp_n.xdevice.nsg13_lv_nmos[vdss])
+let margin_amp_mv[1] = 1000 * (v(xrx.xbias.tail) - v(xrx.vbp) - abs(@n.xamp_p.xdevice.nsg13_lv_pmos[vdss]))
 let margin_amp_mv = vecmin(margin_amp_mv)
 
 * Overdrive of 0.2 V on the conducting switches
@@ -91,12 +113,12 @@ let margin_tail_device_mv = 1000 * (@n.xrx.xbb.xm9.nsg13_lv_nmos[vds] - @n.xrx.x
 
 * vcmi replica and amplifier devices in saturation
 let margin_vcmi_amp_mv = vector(6)
-let margin_vcmi_amp_mv[0] = 1000 * (@n.xrx.xbias.xm19.nsg13_lv_nmos[vds] - @n.xrx.xbias.xm19.nsg13_lv_nmos[vdss])
-let margin_vcmi_amp_mv[1] = 1000 * (@n.xrx.xbias.xm20.nsg13_lv_nmos[vds] - @n.xrx.xbias.xm20.nsg13_lv_nmos[vdss])
-let margin_vcmi_amp_mv[2] = 1000 * (@n.xrx.xbias.xm21.nsg13_lv_nmos[vds] - @n.xrx.xbias.xm21.nsg13_lv_nmos[vdss])
-let margin_vcmi_amp_mv[3] = 1000 * (@n.xrx.xbias.xm22.nsg13_lv_nmos[vds] - @n.xrx.xbias.xm22.nsg13_lv_nmos[vdss])
-let margin_vcmi_amp_mv[4] = 1000 * (abs(@n.xrx.xbias.xm23.nsg13_lv_pmos[vds]) - abs(@n.xrx.xbias.xm23.nsg13_lv_pmos[vdss]))
-let margin_vcmi_amp_mv[5] = 1000 * (abs(@n.xrx.xbias.xm24.nsg13_lv_pmos[vds]) - abs(@n.xrx.xbias.xm24.nsg13_lv_pmos[vdss]))
+let margin_vcmi_amp_mv[0] = 1000 * (v(xrx.xbias.bd) - v(xrx.xbias.bt) - @n.xvcmi_pair.xdevice.nsg13_lv_nmos[vdss])
+let margin_vcmi_amp_mv[1] = 1000 * (v(xrx.xbias.ctail) - @n.xvcmi_tail.xdevice.nsg13_lv_nmos[vdss])
+let margin_vcmi_amp_mv[2] = 1000 * (v(xrx.xbias.ob) - v(xrx.xbias.ctail) - @n.xvcmi_in.xdevice.nsg13_lv_nmos[vdss])
+let margin_vcmi_amp_mv[3] = 1000 * (v(xrx.vcmi) - v(xrx.xbias.ctail) - @n.xvcmi_ref.xdevice.nsg13_lv_nmos[vdss])
+let margin_vcmi_amp_mv[4] = 1000 * (v(vdd) - v(xrx.xbias.ob) - abs(@n.xvcmi_load.xdevice.nsg13_lv_pmos[vdss]))
+let margin_vcmi_amp_mv[5] = 1000 * (v(vdd) - v(xrx.vcmi) - abs(@n.xvcmi_out.xdevice.nsg13_lv_pmos[vdss]))
 let margin_vcmi_amp_mv = vecmin(margin_vcmi_amp_mv)
 
 print margin_cg_mv margin_cs_mv margin_pmos_mv margin_amp_mv margin_switch_mv margin_pair_mv margin_tail_mv margin_cmfb_tail_mv
