@@ -75,7 +75,7 @@ C {lab_pin.sym} 980 100 0 0 {name=l40 lab=vpr}
 C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1020 100 0 0 {name=l42 lab=vdd}
 T {unit current, 2 times the reference} 1040 80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M9 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M9 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 980 300 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1020 330 0 0 {name=l45 lab=vss}
@@ -98,13 +98,13 @@ C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[1:0] w=1u l=16u model=rppd body=vss 
 C {lab_pin.sym} 1800 20 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1800 80 0 0 {name=l56 lab=srep}
 T {LNA degeneration unit} 1840 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=rep}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=srep}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
 T {LNA PMOS unit} 1840 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l61 lab=rep}
 C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1820 430 0 0 {name=l63 lab=vss}
