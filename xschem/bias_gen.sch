@@ -94,22 +94,22 @@ C {lab_pin.sym} 1320 330 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1320 300 0 0 {name=l54 lab=vss}
 T {copy of the CMFB amplifier input device} 1340 280 0 0 0.15 0.15 {}
 T {CS branch replica and vbp loop} 1800 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[1:0] w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[7:0] w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 20 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1800 80 0 0 {name=l56 lab=srep}
 T {LNA degeneration unit} 1840 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B,M12C,M12D,M12E,M12F,M12G,M12H l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=rep}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=srep}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
 T {LNA PMOS unit} 1840 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B,M13C,M13D,M13E,M13F,M13G,M13H l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l61 lab=rep}
 C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1820 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=l64 lab=vss}
-T {CS unit, drain held at 0.35 vdd} 1840 380 0 0 0.15 0.15 {}
+T {8 CS units, drain held at 0.35 vdd, 8 instances so that their mismatch moves vbp little} 1840 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 50 0 0 {name=M14 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 80 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 2530 50 0 0 {name=l68 lab=vpr}

@@ -54,11 +54,11 @@ C {lab_pin.sym} 780 200 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 170 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vdd}
 T {gate-off dummies, PMOS drain width of out_n} 840 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1[3:0] w=5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1[3:0] w=5u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 0 -70 0 0 {name=l32 lab=sp}
-T {830 ohm each, 4.2 kohm per PMOS unit, largest that keeps the PMOS rule with fast devices hot} 40 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R2[3:0] w=8u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {680 ohm each, 3.4 kohm per PMOS unit, largest that keeps the PMOS rule at 3 sigma with fast devices hot} 40 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R2[3:0] w=8u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -130 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 400 -70 0 0 {name=l34 lab=sn}
 T {same degeneration unit as out_p} 440 -120 0 0 0.15 0.15 {}
