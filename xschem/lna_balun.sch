@@ -70,10 +70,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 sp
 C {lab_pin.sym} 0 970 0 0 {name=l37 lab=rfin}
 C {lab_pin.sym} 0 1030 0 0 {name=l38 lab=csg}
 T {C_in 5.4 pF, 20 times the CS Cgs} 40 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=R4 w=0.5u l=15u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 970 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 400 1030 0 0 {name=l40 lab=csg}
-T {CS gate bias from vbn, 45 kohm} 440 980 0 0 0.15 0.15 {}
+T {CS gate bias from vbn, 23 kohm, settles C_in within the start-up time} 440 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C2[1:0] model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l41 lab=out_p}
 C {lab_pin.sym} 800 1030 0 0 {name=l42 lab=vss}
