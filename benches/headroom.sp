@@ -32,10 +32,10 @@ xdevice dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
 .ends copy_pmos
 
 * Balun LNA
-xcg xrx.lna_p xrx.vbn rfin 0 copy_nmos w=50u l=0.13u ng=20
-xcs xrx.lna_n xrx.xlna.csg 0 0 copy_nmos w=60u l=0.13u ng=24
-xpmos_p xrx.lna_p xrx.vbp xrx.xlna.sp vdd copy_pmos w=24u l=0.13u ng=6
-xpmos_n xrx.lna_n xrx.vbp xrx.xlna.sn vdd copy_pmos w=48u l=0.13u ng=12
+xcg xrx.lna_p xrx.vbn rfin 0 copy_nmos w=60u l=0.13u ng=6
+xcs xrx.lna_n xrx.xlna.csg 0 0 copy_nmos w=80u l=0.13u ng=8
+xpmos_p xrx.lna_p xrx.vbp xrx.xlna.sp vdd copy_pmos w=40u l=0.13u ng=5
+xpmos_n xrx.lna_n xrx.vbp xrx.xlna.sn vdd copy_pmos w=64u l=0.13u ng=8
 
 * Replica amplifier output devices
 xamp_n xrx.vbp xrx.xbias.oa 0 0 copy_nmos w=16u l=0.5u ng=4
