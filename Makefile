@@ -2,12 +2,14 @@
 
 CELLS := lna_balun bias_gen lo_buffer mixer bb_amp
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+DRAWN := lna_balun bias_gen
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists layout sim test unit signoff clean
 
 all: netlists
 
@@ -18,6 +20,18 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlists $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Draw each core cell with Magic, then add the resistor markers it leaves out
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/mark_resistors.py
+	@mkdir -p build/layout/$*
+	rm -f build/layout/$*/*.mag build/layout/$*/$*.gds
+	cd build/layout/$* && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "Magic wrote no $*.gds"; exit 1; }
+	$(PYTHON) layout/mark_resistors.py build/layout/$*/$*.gds $@
 
 # Run the chain at one corner and print its figures
 sim: netlists

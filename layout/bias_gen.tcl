@@ -1,0 +1,355 @@
+# Bias generator layout
+
+# Transistors: name, type, total width, length, fingers, drain, gate, source
+set transistors {
+    {M1   nmos 5    0.13 2  nref  nref  vss}
+    {M2   nmos 40   0.13 16 vpr   nref  nrs}
+    {M20  nmos 2.5  0.13 1  ctail nref  vss}
+    {M9   nmos 10   0.13 4  vbn   vbn   vss}
+    {M13A nmos 10   0.13 4  rep   vbn   vss}
+    {M13B nmos 10   0.13 4  rep   vbn   vss}
+    {M6   nmos 4    0.13 2  su    vbn   vss}
+    {M7   nmos 1    0.13 1  vpr   su    vss}
+    {M11  nmos 2    1    1  vbb   vbb   vss}
+    {M17  nmos 16   0.5  4  oa    oa    vss}
+    {M18  nmos 16   0.5  4  vbp   oa    vss}
+    {M19  nmos 10   0.4  2  bd    vcmi  bt}
+    {M21  nmos 4    0.5  1  ob    bd    ctail}
+    {M22  nmos 4    0.5  1  vcmi  ref70 ctail}
+    {M10  pmos 10   0.5  5  vbb   vpr   vdd}
+    {M3   pmos 18   0.5  9  nref  vpr   vdd}
+    {M4   pmos 18   0.5  9  vpr   vpr   vdd}
+    {M8   pmos 36   0.5  18 vbn   vpr   vdd}
+    {M14  pmos 6    0.5  3  tail  vpr   vdd}
+    {M15  pmos 20   0.5  4  oa    rep   tail}
+    {M16  pmos 20   0.5  4  vbp   ref35 tail}
+    {M12A pmos 8    0.13 2  rep   vbp   srep}
+    {M12B pmos 8    0.13 2  rep   vbp   srep}
+    {M23  pmos 8    0.5  1  ob    ob    vdd}
+    {M24  pmos 8    0.5  1  vcmi  ob    vdd}
+    {M5   pmos 0.3  20   1  su    vss   vdd}
+}
+
+# Resistors: name, type, width, length, top end, bottom end
+set resistors {
+    {R1  rppd 1 11   nrs  vss}
+    {R2A rppd 1 16   vdd  srep}
+    {R2B rppd 1 16   vdd  srep}
+    {R3  rppd 2 26.5 vdd  bd}
+    {R4  rppd 2 14.5 bt   vss}
+}
+
+# Divider: segment size and the nets tapped at chain nodes
+set divider_width 0.5
+set divider_length 9
+set divider_segments 20
+set divider_taps {0 vss 5 vmix 7 ref35 14 ref70 20 vdd}
+
+# MIM capacitors: name, side, top plate, bottom plate
+set capacitors {
+    {C6 25 vdd  vpr}
+    {C7 20 nref vss}
+    {C1 26 vdd  vbp}
+    {C2 20 vmix vss}
+    {C3 20 ref35 vss}
+    {C4 20 ref70 vss}
+    {C5 30 vcmi vss}
+}
+
+# Channel buses from the top down; ports first
+set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep tail oa ref35 ref70 ctail bd bt ob}
+set ports {vbn vbp vmix vcmi vbb vdd vss}
+
+set gap 2.0
+set channel_top -17.0
+set bus_pitch 1.2
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Place a generated cell centred on x y and return its size
+proc place {device name x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    select cell $name
+    move e [snap [expr {$x - $width / 2.0}]]um
+    move n [snap [expr {$y - $height / 2.0}]]um
+    select clear
+    return [list $width $height]
+}
+
+# Drop a Metal4 line from ytop to the bus of net
+proc drop {net x ytop} {
+    global bus_y
+    set y $bus_y($net)
+    rect metal4 [expr {$x - 0.14}] [expr {$y - 0.25}] [expr {$x + 0.14}] $ytop
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stack Metal2 up to Metal4 on a small pad
+proc stack {x y} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc transistor {name type width length fingers x y drain gate source} {
+    set finger [expr {double($width) / $fingers}]
+    # Shorten the contact columns of wide fingers, because at full coverage their
+    # Metal2 ends come within 0.15 um of the gate strap stubs
+    set coverage [expr {$finger < 0.6 ? 100 : 90}]
+    set size [place sg13_lv_$type $name $x $y w $finger l $length nf $fingers \
+        conn_gates [expr {$fingers > 1}] guard 0 viasrc $coverage viadrn $coverage]
+    set pitch [expr {$length + 0.38}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set column($i) [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+    }
+    set gate_y [expr {$y + $finger / 2.0 + 0.22}]
+
+    # Single finger: a pad on each column, gate taken out beside the device
+    if {$fingers == 1} {
+        foreach i {0 1} net [list $drain $source] side {-1 1} {
+            set cx $column($i)
+            if {$finger < 0.6} {
+                set outer [expr {$cx + $side * 0.5}]
+                rect metal1 [expr {min($cx, $outer)}] [expr {$y - 0.105}] [expr {max($cx, $outer)}] [expr {$y + 0.105}]
+                rect metal2 [expr {min($cx - 0.1, $outer)}] [expr {$y - 0.145}] [expr {max($cx + 0.1, $outer)}] [expr {$y + 0.145}]
+                set cx [expr {$cx + $side * 0.25}]
+            } else {
+                rect metal2 [expr {$cx - 0.14}] [expr {$y - 0.3}] [expr {$cx + 0.14}] [expr {$y + 0.3}]
+            }
+            stack $cx $y
+            drop $net $cx [expr {$y + 0.25}]
+        }
+        if {$finger < 0.6} {
+            set gate_x $x
+        } else {
+            set gate_x [expr {$column(0) - 0.55}]
+            foreach side {1 -1} {
+                rect metal2 [expr {$x - 0.4}] [expr {$y + $side * ($finger / 2.0 + 0.12)}] \
+                    [expr {$x + 0.4}] [expr {$y + $side * ($finger / 2.0 + 0.365)}]
+            }
+            rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
+        }
+        rect metal3 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_y + 0.35}]
+        rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
+        rect via3 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+        drop $gate $gate_x [expr {$gate_y + 0.15}]
+        return $size
+    }
+
+    # Several fingers: drain strap above the centre line, source strap below
+    set top [expr {$y + 0.4 * $finger - 0.1}]
+    set bottom [expr {$y - 0.4 * $finger + 0.1}]
+    set last_drain [expr {$fingers - $fingers % 2}]
+    set last_source [expr {$fingers - 1 + $fingers % 2}]
+    rect metal3 [expr {$column(0) - 0.15}] [expr {$y + 0.15}] [expr {$column($last_drain) + 0.15}] $top
+    rect metal3 [expr {$column(1) - 0.15}] $bottom [expr {$column($last_source) + 0.15}] [expr {$y - 0.15}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        if {$i % 2 == 0} {
+            rect via2 [expr {$column($i) - 0.1}] [expr {$y + 0.2}] [expr {$column($i) + 0.1}] [expr {$top - 0.05}]
+        } else {
+            rect via2 [expr {$column($i) - 0.1}] [expr {$bottom + 0.05}] [expr {$column($i) + 0.1}] [expr {$y - 0.2}]
+        }
+    }
+    rect via3 [expr {$column(0) - 0.1}] [expr {$y + 0.2}] [expr {$column(0) + 0.1}] [expr {$top - 0.05}]
+    drop $drain $column(0) $top
+    rect via3 [expr {$column(1) - 0.1}] [expr {$bottom + 0.05}] [expr {$column(1) + 0.1}] [expr {$y - 0.2}]
+    drop $source $column(1) [expr {$y - 0.15}]
+
+    # Gate from the top strap
+    set gate_x $column(2)
+    rect metal2 [expr {$gate_x - 0.3}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.1}]
+    rect metal3 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.35}]
+    rect via2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+    rect via3 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+    drop $gate $gate_x [expr {$gate_y + 0.15}]
+    return $size
+}
+
+# Resistor with both ends on the channel, the top one beside the body
+proc resistor {name type width length x y top bottom} {
+    set size [place $type $name $x $y w $width l $length bar 0 guard 0]
+    set end [expr {$length / 2.0 + 0.24}]
+    if {$bottom ne ""} {
+        rect metal2 [expr {$x - 0.25}] [expr {$y - $end - 0.185}] [expr {$x + 0.25}] [expr {$y - $end + 0.185}]
+        stack $x [expr {$y - $end}]
+        drop $bottom $x [expr {$y - $end + 0.25}]
+    }
+    if {$top ne ""} {
+        top_tap $x [expr {$y + $end}] [expr {$x + [lindex $size 0] / 2.0 + 0.45}] $top
+    }
+    return $size
+}
+
+proc top_tap {x y tap_x net} {
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.185}] [expr {$x + 0.25}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$tap_x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via3 [expr {$tap_x - 0.1}] [expr {$y - 0.1}] [expr {$tap_x + 0.1}] [expr {$y + 0.1}]
+    drop $net $tap_x [expr {$y + 0.15}]
+}
+
+# Substrate or well tap strip joined to its supply bus at the west end
+proc tap_strip {kind x1 x2 y net} {
+    rect metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect ${kind}d $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect ${kind}c [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    set x [expr {$x1 + 0.5}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    stack $x $y
+    drop $net $x [expr {$y + 0.25}]
+}
+
+# MIM with both plates taken north to the channel on Metal2
+proc capacitor {name side top bottom x y_top} {
+    global bus_y
+    set half [expr {$side / 2.0}]
+    set y [expr {$y_top - $half - 0.6}]
+    place cap_cmim $name $x $y w $side l $side wmax 75 lmax 75
+    set edge [expr {$y + $half + 0.6}]
+    set via_y [expr {$edge + 2.0}]
+
+    # Top plate out on TopMetal1, down through TopVia1
+    set tx [expr {$x - $half + 1.4}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$y + $half - 1.5}] [expr {$tx + 1.0}] [expr {$via_y + 0.8}]
+    rect metal5 [expr {$tx - 0.6}] [expr {$via_y - 0.6}] [expr {$tx + 0.6}] [expr {$via_y + 0.6}]
+    rect via5 [expr {$tx - 0.31}] [expr {$via_y - 0.31}] [expr {$tx + 0.31}] [expr {$via_y + 0.31}]
+
+    # Bottom plate out on a Metal5 tab
+    set bx [expr {$x + $half - 1.0}]
+    rect metal5 [expr {$bx - 0.6}] [expr {$edge - 0.5}] [expr {$bx + 0.6}] [expr {$via_y + 0.6}]
+
+    foreach px [list $tx $bx] net [list $top $bottom] {
+        rect metal4 [expr {$px - 0.3}] [expr {$via_y - 0.3}] [expr {$px + 0.3}] [expr {$via_y + 0.3}]
+        rect metal3 [expr {$px - 0.3}] [expr {$via_y - 0.3}] [expr {$px + 0.3}] [expr {$via_y + 0.3}]
+        rect via4 [expr {$px - 0.1}] [expr {$via_y - 0.1}] [expr {$px + 0.1}] [expr {$via_y + 0.1}]
+        rect via3 [expr {$px - 0.1}] [expr {$via_y - 0.1}] [expr {$px + 0.1}] [expr {$via_y + 0.1}]
+        rect via2 [expr {$px - 0.1}] [expr {$via_y - 0.1}] [expr {$px + 0.1}] [expr {$via_y + 0.1}]
+        set bus $bus_y($net)
+        rect metal2 [expr {$px - 0.15}] [expr {$via_y - 0.3}] [expr {$px + 0.15}] [expr {$bus + 0.25}]
+        rect via2 [expr {$px - 0.1}] [expr {$bus - 0.1}] [expr {$px + 0.1}] [expr {$bus + 0.1}]
+    }
+}
+
+# Start from an empty cell
+load bias_gen
+select top cell
+erase *
+
+# Bus heights
+set y $channel_top
+foreach net $buses {
+    set width [expr {$net in {vdd vss} ? 1.2 : 0.6}]
+    set bus_y($net) [expr {$y - $width / 2.0}]
+    set bus_width($net) $width
+    set y [expr {$y - $width - 0.6}]
+}
+set channel_bottom $y
+
+# Transistor rows; NAME.K is part K of a device split into equal parts
+set nmos_order {M2.1 M1 M2.2 M20 M9 M13A M13B M6 M7 M11 M17.1 M18.1 M18.2 M17.2 M19 M21 M22}
+set pmos_order {M10 M14 M8.1 M3 M4 M8.2 M15.1 M16.1 M16.2 M15.2 M12A M12B M23 M24 M5}
+foreach device $transistors {
+    set table([lindex $device 0]) [lrange $device 1 end]
+}
+
+proc transistor_row {order x margin} {
+    global table gap
+    foreach item $order {
+        set name [lindex [split $item .] 0]
+        set parts [llength [lsearch -all -glob $order $name.*]]
+        if {$parts == 0} {set parts 1}
+        lassign $table($name) type width length fingers drain gate source
+        set fingers [expr {$fingers / $parts}]
+        set width [expr {double($width) / $parts}]
+        set span [expr {($length + 0.38) * $fingers + $margin}]
+        transistor [string map {. _} $item] $type $width $length $fingers \
+            [expr {$x + $span / 2.0}] 0 $drain $gate $source
+        set x [expr {$x + $span + $gap}]
+    }
+    return $x
+}
+
+# NMOS row on a substrate tap strip
+set group_start 2.0
+set x [transistor_row $nmos_order $group_start 1.2]
+tap_strip ps [expr {$group_start - 1.0}] $x -5.5 vss
+
+# PMOS row in one well
+set group_start [expr {$x + 3.0}]
+set x [transistor_row $pmos_order $group_start 1.8]
+tap_strip ns [expr {$group_start - 1.0}] $x -5.5 vdd
+rect nwell [expr {$group_start - 1.5}] -6.3 [expr {$x + 0.5}] 5.0
+
+# Resistors
+set x [expr {$x + 3.0}]
+foreach device $resistors {
+    lassign $device name type width length top bottom
+    set span [expr {$width + 2.5}]
+    resistor $name $type $width $length [expr {$x + $span / 2.0}] 0 $top $bottom
+    set x [expr {$x + $span + $gap}]
+}
+
+# Divider chain folded in a row, joined on Metal2
+set pitch 2.4
+set end [expr {$divider_length / 2.0 + 0.24}]
+for {set i 0} {$i < $divider_segments} {incr i} {
+    set segment_x($i) [expr {$x + $i * $pitch}]
+    place rhigh R[expr {10 + $i}] $segment_x($i) 0 w $divider_width l $divider_length bar 0 guard 0
+}
+for {set node 1} {$node < $divider_segments} {incr node} {
+    set side [expr {$node % 2 ? 1 : -1}]
+    rect metal2 [expr {$segment_x([expr {$node - 1}]) - 0.18}] [expr {$side * $end - 0.185}] \
+        [expr {$segment_x($node) + 0.18}] [expr {$side * $end + 0.185}]
+}
+foreach {node net} $divider_taps {
+    set segment [expr {min($node, $divider_segments - 1)}]
+    if {$node % 2} {
+        set segment [expr {$node - 1}]
+        top_tap $segment_x($segment) $end [expr {$segment_x($segment) + 0.9}] $net
+    } else {
+        rect metal2 [expr {$segment_x($segment) - 0.25}] [expr {-$end - 0.185}] [expr {$segment_x($segment) + 0.25}] [expr {-$end + 0.185}]
+        stack $segment_x($segment) [expr {-$end}]
+        drop $net $segment_x($segment) [expr {-$end + 0.25}]
+    }
+}
+set x [expr {$x + $divider_segments * $pitch + 1.0}]
+set row_end $x
+
+# Capacitors below the channel
+set x 1.0
+foreach device $capacitors {
+    lassign $device name side top bottom
+    capacitor $name $side $top $bottom [expr {$x + $side / 2.0 + 0.6}] [expr {$channel_bottom - 5.0}]
+    set x [expr {$x + $side + 1.2 + 3.0}]
+}
+if {$x > $row_end} {set row_end $x}
+
+# Buses and port labels
+set index 1
+foreach net $buses {
+    set half [expr {$bus_width($net) / 2.0}]
+    rect metal3 0 [expr {$bus_y($net) - $half}] $row_end [expr {$bus_y($net) + $half}]
+    if {$net in $ports} {
+        box values 0 [snap [expr {$bus_y($net) - $half}]]um 1um [snap [expr {$bus_y($net) + $half}]]um
+        label $net c metal3
+        port make $index
+        incr index
+    }
+}
+
+select top cell
+writeall force
+gds write bias_gen.gds
+quit -noprompt
