@@ -1,0 +1,461 @@
+# Balun LNA core layout
+
+# Row devices: name, type, total width, length, fingers, drain, gate, source
+set devices {
+    {cg       nmos 50 0.13 20 out_p vbn rfin}
+    {cs       nmos 60 0.13 24 out_n csg vss}
+    {cs_off   nmos 60 0.13 24 out_p csg csg}
+    {cg_dummy nmos 50 0.13 20 out_n vss vss}
+    {source_p pmos 24 0.13 6  out_p vbp sp}
+    {source_n pmos 48 0.13 12 out_n vbp sn}
+    {pmos_dummy pmos 24 0.13 6 out_p vdd vdd}
+}
+
+# Common-centroid order of the instances in each row, four of each device
+set nmos_order {cg cg_dummy cs cs_off cs_off cs cg_dummy cg cg cg_dummy cs cs_off cs_off cs cg_dummy cg}
+set pmos_order {source_p pmos_dummy source_n source_n pmos_dummy source_p source_p pmos_dummy source_n source_n pmos_dummy source_p}
+
+# Resistors: width, length, count
+set degeneration_p {3 16 4}
+set degeneration_n {6 16 4}
+set output_pull {2 12.8}
+set load_width 1
+set load_length 100
+set load_segments 8
+set gate_feed {0.5 15}
+
+# MIM capacitors: side and count
+set input_cap {48 1}
+set vbn_decoupling {40 4}
+set vbp_decoupling {50 1}
+set tuning_unit {3 4}
+set trim_cap 5
+
+set bus_space 0.8
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set lower [snap [expr {min($y1, $y2)}]]
+    set upper [snap [expr {max($y1, $y2)}]]
+    box values ${left}um ${lower}um ${right}um ${upper}um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Place a generated cell centred on x y and return its size
+proc place {device name x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    select cell $name
+    move e [snap [expr {$x - $width / 2.0}]]um
+    move n [snap [expr {$y - $height / 2.0}]]um
+    select clear
+    return [list $width $height]
+}
+
+# Run Metal4 from y to the bus of net and drop a via on it
+proc drop {net x y} {
+    global bus_y bus_width
+    set bus $bus_y($net)
+    set reach [expr {$bus > $y ? 0.25 : -0.25}]
+    rect metal4 [expr {$x - 0.14}] [expr {$y - $reach * 0.6}] [expr {$x + 0.14}] [expr {$bus + $reach}]
+    rect via3 [expr {$x - 0.1}] [expr {$bus - 0.1}] [expr {$x + 0.1}] [expr {$bus + 0.1}]
+}
+
+# Run Metal2 of a given width from y to height target and drop a via there
+proc riser {x y target width} {
+    set half [expr {$width / 2.0}]
+    set reach [expr {$target > $y ? 0.25 : -0.25}]
+    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$target + $reach}]
+    set cut [expr {max($half - 0.1, 0.1)}]
+    rect via2 [expr {$x - $cut}] [expr {$target - 0.1}] [expr {$x + $cut}] [expr {$target + 0.1}]
+}
+
+# Stack Metal2 up to Metal4 on a small pad
+proc stack {x y} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via2 $x $y 0.1
+    square via3 $x $y 0.1
+}
+
+# Transistor with drains taken to one side and sources and gates to the other
+proc transistor {name type finger length fingers x y drain gate source side} {
+    place sg13_lv_$type $name $x $y w $finger l $length nf $fingers \
+        conn_gates [expr {$fingers > 1}] guard 0 viasrc 90 viadrn 90
+    set pitch [expr {$length + 0.38}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set column($i) [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+    }
+    set gate_y [expr {$y + $side * ($finger / 2.0 + 0.22)}]
+
+    # Single finger: a pad on each column, gate taken out beside the device
+    if {$fingers == 1} {
+        foreach i {0 1} net [list $drain $source] {
+            rect metal2 [expr {$column($i) - 0.14}] [expr {$y - 0.3}] [expr {$column($i) + 0.14}] [expr {$y + 0.3}]
+            stack $column($i) $y
+            drop $net $column($i) $y
+        }
+        set gate_x [expr {$column(0) - 0.55}]
+        foreach end {1 -1} {
+            rect metal2 [expr {$x - 0.4}] [expr {$y + $end * ($finger / 2.0 + 0.12)}] \
+                [expr {$x + 0.4}] [expr {$y + $end * ($finger / 2.0 + 0.365)}]
+        }
+        rect metal3 [expr {$gate_x - 0.15}] [expr {$gate_y - $side * 0.15}] [expr {$x + 0.15}] [expr {$gate_y + $side * 0.35}]
+        square via2 $x $gate_y 0.1
+        square via3 $gate_x $gate_y 0.1
+        drop $gate $gate_x $gate_y
+        return
+    }
+
+    # Several fingers: drain strap on the drain side of the centre line
+    set inner [expr {$y + $side * 0.15}]
+    set outer [expr {$y + $side * (0.4 * $finger - 0.1)}]
+    set drain_inner [expr {$y - $side * 0.15}]
+    set drain_outer [expr {$y - $side * (0.4 * $finger - 0.1)}]
+    set last_drain [expr {$fingers - $fingers % 2}]
+    set last_source [expr {$fingers - 1 + $fingers % 2}]
+    rect metal3 [expr {$column(0) - 0.15}] $drain_inner [expr {$column($last_drain) + 0.15}] $drain_outer
+    rect metal3 [expr {$column(1) - 0.15}] $inner [expr {$column($last_source) + 0.15}] $outer
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set cx $column($i)
+        if {$i % 2 == 0} {
+            set via [list [expr {$cx - 0.1}] [expr {$drain_inner - $side * 0.05}] [expr {$cx + 0.1}] [expr {$drain_outer + $side * 0.05}]]
+        } else {
+            set via [list [expr {$cx - 0.1}] [expr {$inner + $side * 0.05}] [expr {$cx + 0.1}] [expr {$outer - $side * 0.05}]]
+        }
+        rect via2 {*}$via
+
+        # Take every fourth column of each kind out to its bus
+        switch [expr {$i % 4}] {
+            0 {
+                rect via3 {*}$via
+                drop $drain $cx $drain_inner
+            }
+            1 {
+                rect via3 {*}$via
+                drop $source $cx $inner
+            }
+            2 {
+                rect metal2 [expr {$cx - 0.3}] [expr {$gate_y - 0.1}] [expr {$cx + 0.3}] [expr {$gate_y + 0.1}]
+                rect metal3 [expr {$cx - 0.15}] [expr {$gate_y - $side * 0.15}] [expr {$cx + 0.15}] [expr {$gate_y + $side * 0.35}]
+                square via2 $cx $gate_y 0.1
+                square via3 $cx $gate_y 0.1
+                drop $gate $cx $gate_y
+            }
+        }
+    }
+}
+
+# Place a row of instances with their first columns on a grid, return its end
+proc transistor_row {order start grid_offset y side} {
+    global devices table
+    set x $start
+    foreach item [concat end_dummy $order end_dummy] {
+        lassign $table($item) type width length fingers drain gate source
+        set finger [expr {double($width) / $fingers}]
+        set pitch [expr {$length + 0.38}]
+
+        # First column on the 4-column grid, so that drain lines of the two rows alternate
+        set step [expr {4 * $pitch}]
+        set first [expr {ceil(($x + 1.3 - $grid_offset) / $step) * $step + $grid_offset}]
+        set centre [expr {$first + $fingers * $pitch / 2.0}]
+        incr table(count,$item)
+        transistor ${item}_$table(count,$item) $type $finger $length $fingers $centre $y $drain $gate $source $side
+        set x [expr {$first + $fingers * $pitch}]
+    }
+    return $x
+}
+
+# Tap ring of kind ps or ns around a box
+proc tap_ring {kind x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect metal1 $a $b $c $d
+        rect ${kind}d $a $b $c $d
+        rect ${kind}c [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    }
+}
+
+# Join a tap ring corner to its supply bus
+proc ring_tap {x y net} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via1 $x $y 0.1
+    stack $x $y
+    drop $net $x $y
+}
+
+# MIM with each plate taken out to a Metal2 riser: plate exits north (1) or south (-1)
+proc capacitor {name side x y top_target bottom_target} {
+    set half [expr {$side / 2.0}]
+    place cap_cmim $name $x $y w $side l $side wmax 75 lmax 75
+    set top_dir [expr {$top_target > $y ? 1 : -1}]
+    set bottom_dir [expr {$bottom_target > $y ? 1 : -1}]
+    if {$top_dir == $bottom_dir} {
+        set top_x [expr {$x - $half + 1.4}]
+        set bottom_x [expr {$x + $half - 1.0}]
+    } else {
+        set top_x $x
+        set bottom_x $x
+    }
+
+    # Top plate out on TopMetal1, down through TopVia1
+    set edge [expr {$y + $top_dir * ($half + 0.6)}]
+    set via_y [expr {$edge + $top_dir * 2.0}]
+    rect metal6 [expr {$top_x - 1.0}] [expr {$y + $top_dir * ($half - 1.5)}] [expr {$top_x + 1.0}] [expr {$via_y + $top_dir * 0.8}]
+    square metal5 $top_x $via_y 0.6
+    square via5 $top_x $via_y 0.31
+    plate_stack $top_x $via_y $top_target
+
+    # Bottom plate out on a Metal5 tab
+    set edge [expr {$y + $bottom_dir * ($half + 0.6)}]
+    set via_y [expr {$edge + $bottom_dir * 2.0}]
+    rect metal5 [expr {$bottom_x - 0.6}] [expr {$edge - $bottom_dir * 0.5}] [expr {$bottom_x + 0.6}] [expr {$via_y + $bottom_dir * 0.6}]
+    plate_stack $bottom_x $via_y $bottom_target
+}
+
+proc plate_stack {x y target} {
+    square metal4 $x $y 0.3
+    square metal3 $x $y 0.3
+    square via4 $x $y 0.1
+    square via3 $x $y 0.1
+    square via2 $x $y 0.1
+    riser $x [expr {$y + ($target > $y ? -0.3 : 0.3)}] $target 0.3
+}
+
+# Vertical resistor with Metal2 risers from both ends
+proc resistor {type name width length x y top_target bottom_target} {
+    place $type $name $x $y w $width l $length bar 0 guard 0
+    set end [expr {$length / 2.0 + 0.24}]
+    set riser_width [expr {min($width - 0.14, 2.0)}]
+    if {$riser_width < 0.5} {set riser_width 0.5}
+    foreach sign {1 -1} target [list $top_target $bottom_target] {
+        set pad [expr {$y + $sign * $end}]
+        rect metal2 [expr {$x - $riser_width / 2.0}] [expr {$pad - 0.185}] [expr {$x + $riser_width / 2.0}] [expr {$pad + 0.185}]
+        if {($target - $y) * $sign > 0} {
+            riser $x $pad $target $riser_width
+        } else {
+            # Take the end beside the body, away from the other end's riser
+            set side_x [expr {$x + $width / 2.0 + 0.9}]
+            rect metal2 $x [expr {$pad - 0.185}] [expr {$side_x + 0.25}] [expr {$pad + 0.185}]
+            riser $side_x [expr {$pad - $sign * 0.185}] $target 0.5
+        }
+    }
+}
+
+# Start from an empty cell
+load lna_balun
+select top cell
+erase *
+
+foreach device $devices {
+    set table([lindex $device 0]) [lrange $device 1 end]
+    set table(count,[lindex $device 0]) 0
+}
+
+# Heights of the rows and buses
+set nmos_finger [expr {double([lindex $table(cg) 1]) / [lindex $table(cg) 3]}]
+set pmos_finger [expr {double([lindex $table(source_p) 1]) / [lindex $table(source_p) 3]}]
+set nmos_half [expr {$nmos_finger / 2.0 + 0.37}]
+set pmos_half [expr {$pmos_finger / 2.0 + 0.37}]
+set nmos_y 0.0
+set nmos_ring [expr {$nmos_half + 1.3}]
+
+proc stack_buses {names widths start direction} {
+    global bus_y bus_width bus_space
+    set y $start
+    foreach net $names width $widths {
+        set bus_y($net) [expr {$y + $direction * $width / 2.0}]
+        set bus_width($net) $width
+        set y [expr {$y + $direction * ($width + $bus_space)}]
+    }
+    return $y
+}
+
+set south_end [stack_buses {vss rfin csg vbn} {1.5 1.0 0.8 0.8} [expr {$nmos_y - $nmos_ring - 2.0}] -1]
+set output_end [stack_buses {out_n out_p} {1.5 1.5} [expr {$nmos_y + $nmos_ring + 2.0}] 1]
+set pmos_ring [expr {$pmos_half + 1.3}]
+set pmos_y [expr {$output_end + 1.7 + $pmos_ring}]
+set north_end [stack_buses {vbp sp sn vdd} {0.8 1.0 1.0 1.5} [expr {$pmos_y + $pmos_ring + 2.2}] 1]
+set table(end_dummy) [list nmos $nmos_finger 0.13 1 vss vss vss]
+
+# NMOS row in its substrate ring
+set row_start 60.0
+set nmos_end [transistor_row $nmos_order $row_start 0.0 $nmos_y -1]
+set ring [list [expr {$row_start - 1.5}] [expr {$nmos_y - $nmos_ring - 0.3}] [expr {$nmos_end + 1.5}] [expr {$nmos_y + $nmos_ring + 0.3}]]
+tap_ring ps {*}$ring
+ring_tap [expr {[lindex $ring 0] + 0.3}] [expr {[lindex $ring 1] + 0.3}] vss
+ring_tap [expr {[lindex $ring 2] - 0.3}] [expr {[lindex $ring 1] + 0.3}] vss
+
+# PMOS row centred over it, in one well with its tap ring
+set table(end_dummy) [list pmos $pmos_finger 0.13 1 vdd vdd vdd]
+set pmos_width 0.0
+foreach item [concat end_dummy $pmos_order end_dummy] {
+    set pmos_width [expr {$pmos_width + [lindex $table($item) 3] * 0.51 + 2.04}]
+}
+set pmos_start [expr {($row_start + $nmos_end - $pmos_width) / 2.0}]
+set pmos_end [transistor_row $pmos_order $pmos_start 1.02 $pmos_y 1]
+set ring [list [expr {$pmos_start - 1.5}] [expr {$pmos_y - $pmos_ring - 0.3}] [expr {$pmos_end + 1.5}] [expr {$pmos_y + $pmos_ring + 0.3}]]
+tap_ring ns {*}$ring
+rect nwell [expr {[lindex $ring 0] - 0.5}] [expr {[lindex $ring 1] - 0.5}] [expr {[lindex $ring 2] + 0.5}] [expr {[lindex $ring 3] + 0.5}]
+ring_tap [expr {[lindex $ring 0] + 0.3}] [expr {[lindex $ring 3] - 0.3}] vdd
+ring_tap [expr {[lindex $ring 2] - 0.3}] [expr {[lindex $ring 3] - 0.3}] vdd
+
+# Degeneration resistors above the PMOS row, p and n segments interleaved
+lassign $degeneration_p width_p length_p count_p
+lassign $degeneration_n width_n length_n count_n
+set resistor_base [expr {$north_end + 3.0}]
+set top_vdd [expr {max($resistor_base + max($length_p, $length_n) + 4.0, $north_end + [lindex $vbp_decoupling 0] + 7.7)}]
+set order {}
+for {set i 0} {$i < $count_p} {incr i} {
+    lappend order [expr {$i % 2 ? "n p" : "p n"}]
+}
+set order [join $order]
+set span 0.0
+foreach kind $order {
+    set span [expr {$span + [set width_$kind] + 3.0}]
+}
+set x [expr {$pmos_start + ($pmos_width - $span) / 2.0}]
+set index 0
+foreach kind $order {
+    set width [set width_$kind]
+    set length [set length_$kind]
+    set centre [expr {$x + $width / 2.0 + 1.5}]
+    resistor rppd degeneration_[incr index] $width $length $centre [expr {$resistor_base + $length / 2.0}] $top_vdd $bus_y(s$kind)
+    set x [expr {$x + $width + 3.0}]
+}
+
+# Pull-up to out_p east of the PMOS row
+lassign $output_pull width length
+set x [expr {$pmos_end + 6.0}]
+resistor rppd pull_up $width $length $x [expr {$resistor_base + $length / 2.0}] $top_vdd $bus_y(out_p)
+set north_east [expr {$x + 3.0}]
+
+# vbp decoupling west of the resistors
+lassign $vbp_decoupling side count
+set x [expr {$row_start - $side / 2.0 - 4.0}]
+set cap_y [expr {$north_end + 3.5 + $side / 2.0 + 0.6}]
+capacitor vbp_decoupling $side $x $cap_y $bus_y(vdd) $bus_y(vbp)
+set west [expr {$x - $side / 2.0 - 3.0}]
+
+# Input capacitor, vbn decoupling and gate feed below the south buses
+lassign $input_cap side count
+set south_top [expr {$south_end - 3.5}]
+set x [expr {$west + 3.0 + $side / 2.0}]
+set cap_y [expr {$south_top - $side / 2.0 - 0.6}]
+capacitor input_cap $side $x $cap_y $bus_y(rfin) $bus_y(csg)
+set x [expr {$x + $side / 2.0 + 4.0}]
+lassign $vbn_decoupling side count
+set bottom [expr {$south_top - max($side, [lindex $input_cap 0]) - 1.2 - 3.5}]
+for {set i 1} {$i <= $count} {incr i} {
+    set x [expr {$x + $side / 2.0 + 0.6}]
+    capacitor vbn_decoupling_$i $side $x [expr {$south_top - $side / 2.0 - 0.6}] $bus_y(vbn) $bottom
+    set x [expr {$x + $side / 2.0 + 0.6 + 3.0}]
+}
+lassign $gate_feed width length
+set x [expr {$x + 2.0}]
+resistor rhigh gate_feed $width $length $x [expr {$south_top - $length / 2.0 - 1.0}] $bus_y(csg) $bus_y(vbn)
+set south_east [expr {$x + 3.0}]
+
+# Output pair to the east with its tuning arrays beside it
+set east [expr {max($nmos_end, $south_east, $north_east) + 4.0}]
+lassign $tuning_unit side count
+set unit_pitch [expr {$side + 5.0}]
+set array_gap [expr {$side / 2.0 + 0.6 + 3.5}]
+set high_vss [expr {$bus_y(out_p) + 2 * $array_gap + $bus_width(out_p) / 2.0 + 3.0}]
+set low_vss [expr {$bus_y(out_n) - 2 * $array_gap - $bus_width(out_n) / 2.0 - 3.0}]
+set x [expr {$east + 2.0}]
+for {set i 1} {$i <= $count} {incr i} {
+    set unit_x [expr {$x + $side / 2.0}]
+    capacitor tuning_p_$i $side $unit_x [expr {$bus_y(out_p) + $bus_width(out_p) / 2.0 + $array_gap}] $bus_y(out_p) $high_vss
+    capacitor tuning_n_$i $side $unit_x [expr {$bus_y(out_n) - $bus_width(out_n) / 2.0 - $array_gap}] $bus_y(out_n) $low_vss
+    set x [expr {$x + $unit_pitch}]
+}
+set x [expr {$x + $trim_cap / 2.0}]
+capacitor trim $trim_cap $x [expr {$bus_y(out_p) + $bus_width(out_p) / 2.0 + $array_gap + 1.0}] $bus_y(out_p) $high_vss
+set x [expr {$x + $trim_cap / 2.0 + 4.0}]
+
+# vss spine joining the array straps, the south bus and the bottom strap
+set spine $x
+rect metal4 [expr {$spine - 0.5}] [expr {$bottom - 1.0}] [expr {$spine + 0.5}] [expr {$high_vss + 1.0}]
+foreach y [list $high_vss $low_vss $bus_y(vss) $bottom] {
+    rect via3 [expr {$spine - 0.4}] [expr {$y - 0.4}] [expr {$spine + 0.4}] [expr {$y + 0.4}]
+}
+rect metal3 [expr {$east + 1.0}] [expr {$high_vss - 1.0}] [expr {$spine + 0.5}] [expr {$high_vss + 1.0}]
+rect metal3 [expr {$east + 1.0}] [expr {$low_vss - 1.0}] [expr {$spine + 0.5}] [expr {$low_vss + 1.0}]
+rect metal3 $west [expr {$bottom - 1.0}] [expr {$spine + 0.5}] [expr {$bottom + 1.0}]
+set x [expr {$spine + 3.0}]
+
+# Load resistor folded across the centre line of the pair, ends to the west
+set segment_length [expr {double($load_length) / $load_segments}]
+set centre_y [expr {($bus_y(out_p) + $bus_y(out_n)) / 2.0}]
+set load_pitch 2.2
+set load_x [expr {$x + $segment_length / 2.0 + 1.0}]
+set end [expr {$segment_length / 2.0 + 0.24}]
+for {set i 0} {$i < $load_segments} {incr i} {
+    set segment_y($i) [expr {$centre_y + ($load_segments / 2.0 - 0.5 - $i) * $load_pitch}]
+    place rppd load_$i $load_x $segment_y($i) w $load_width l $segment_length bar 0 guard 0
+    select cell load_$i
+    clockwise 90
+    lassign [select bbox] x1 y1 x2 y2
+    move e [snap [expr {$load_x - ($x1 + $x2) / 2.0}]]um
+    move n [snap [expr {$segment_y($i) - ($y1 + $y2) / 2.0}]]um
+    select clear
+}
+set pad_half [expr {$load_width / 2.0 - 0.07}]
+for {set i 1} {$i < $load_segments} {incr i} {
+    set ex [expr {$i % 2 ? $load_x + $end : $load_x - $end}]
+    rect metal2 [expr {$ex - 0.185}] [expr {$segment_y($i) - $pad_half}] [expr {$ex + 0.185}] [expr {$segment_y([expr {$i - 1}]) + $pad_half}]
+}
+set west_end [expr {$load_x - $end}]
+foreach i [list 0 [expr {$load_segments - 1}]] net {out_p out_n} {
+    rect metal3 [expr {$west_end - 0.3}] $segment_y($i) [expr {$west_end + 0.3}] $bus_y($net)
+    rect via2 [expr {$west_end - 0.1}] [expr {$segment_y($i) - $pad_half + 0.05}] [expr {$west_end + 0.1}] [expr {$segment_y($i) + $pad_half - 0.05}]
+}
+set east_edge [expr {$load_x + $end + 1.0}]
+
+# Buses
+foreach net {vss rfin csg vbn} {
+    set reach [expr {$net eq "vss" ? $spine + 0.5 : max($south_east, $nmos_end + 2.0)}]
+    set half [expr {$bus_width($net) / 2.0}]
+    rect metal3 $west [expr {$bus_y($net) - $half}] $reach [expr {$bus_y($net) + $half}]
+}
+foreach net {out_n out_p} {
+    set half [expr {$bus_width($net) / 2.0}]
+    rect metal3 [expr {$row_start - 2.0}] [expr {$bus_y($net) - $half}] [expr {$west_end + 0.3}] [expr {$bus_y($net) + $half}]
+}
+foreach net {vbp sp sn vdd} {
+    set half [expr {$bus_width($net) / 2.0}]
+    rect metal3 $west [expr {$bus_y($net) - $half}] $north_east [expr {$bus_y($net) + $half}]
+}
+rect metal3 $west [expr {$top_vdd - 1.0}] $north_east [expr {$top_vdd + 1.0}]
+foreach x [list [expr {$west + 1.0}] [expr {$north_east - 1.0}]] {
+    riser $x $bus_y(vdd) $top_vdd 1.0
+    rect via2 [expr {$x - 0.4}] [expr {$bus_y(vdd) - 0.4}] [expr {$x + 0.4}] [expr {$bus_y(vdd) + 0.4}]
+}
+
+# Port labels on metal
+set index 1
+foreach {net x y} [list rfin $west $bus_y(rfin) out_p $west_end $bus_y(out_p) out_n $west_end $bus_y(out_n) \
+        vbn $west $bus_y(vbn) vbp $west $bus_y(vbp) vdd $west $top_vdd vss $west $bottom] {
+    set left [expr {$x == $west ? $west : $x - 1.0}]
+    box values [snap $left]um [snap [expr {$y - 0.2}]]um [snap [expr {$left + 1.0}]]um [snap [expr {$y + 0.2}]]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+select top cell
+writeall force
+gds write lna_balun.gds
+quit -noprompt
