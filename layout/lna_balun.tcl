@@ -89,10 +89,13 @@ proc stack {x y} {
     square via3 $x $y 0.1
 }
 
-# Transistor with drains taken to one side and sources and gates to the other
+# Transistor with drains taken to one side and sources and gates to the other.
+# The generator draws no Metal2 on the contact columns, and each column gets its own
+# short stack, because long drain and source straps side by side couple the outputs
+# to the input and to the substrate unequally.
 proc transistor {name type finger length fingers x y drain gate source side} {
     place sg13_lv_$type $name $x $y w $finger l $length nf $fingers \
-        conn_gates [expr {$fingers > 1}] guard 0 viasrc 90 viadrn 90
+        conn_gates [expr {$fingers > 1}] guard 0 viasrc 0 viadrn 0
     set pitch [expr {$length + 0.38}]
     for {set i 0} {$i <= $fingers} {incr i} {
         set column($i) [expr {$x + ($i - $fingers / 2.0) * $pitch}]
@@ -102,8 +105,7 @@ proc transistor {name type finger length fingers x y drain gate source side} {
     # Single finger: a pad on each column, gate taken out beside the device
     if {$fingers == 1} {
         foreach i {0 1} net [list $drain $source] {
-            rect metal2 [expr {$column($i) - 0.14}] [expr {$y - 0.3}] [expr {$column($i) + 0.14}] [expr {$y + 0.3}]
-            stack $column($i) $y
+            column_stack $column($i) $y
             drop $net $column($i) $y
         }
         set gate_x [expr {$column(0) - 0.55}]
@@ -118,43 +120,39 @@ proc transistor {name type finger length fingers x y drain gate source side} {
         return
     }
 
-    # Several fingers: drain strap on the drain side of the centre line
-    set inner [expr {$y + $side * 0.15}]
-    set outer [expr {$y + $side * (0.4 * $finger - 0.1)}]
-    set drain_inner [expr {$y - $side * 0.15}]
-    set drain_outer [expr {$y - $side * (0.4 * $finger - 0.1)}]
-    set last_drain [expr {$fingers - $fingers % 2}]
-    set last_source [expr {$fingers - 1 + $fingers % 2}]
-    rect metal3 [expr {$column(0) - 0.15}] $drain_inner [expr {$column($last_drain) + 0.15}] $drain_outer
-    rect metal3 [expr {$column(1) - 0.15}] $inner [expr {$column($last_source) + 0.15}] $outer
+    # Several fingers: sources on the even columns, the outer ones included, so that
+    # the outputs see the smaller diffusion
+    set offset [expr {$finger / 4.0}]
     for {set i 0} {$i <= $fingers} {incr i} {
         set cx $column($i)
-        if {$i % 2 == 0} {
-            set via [list [expr {$cx - 0.1}] [expr {$drain_inner - $side * 0.05}] [expr {$cx + 0.1}] [expr {$drain_outer + $side * 0.05}]]
+        if {$i % 2} {
+            set stack_y [expr {$y - $side * $offset}]
+            column_stack $cx $stack_y
+            drop $drain $cx $stack_y
         } else {
-            set via [list [expr {$cx - 0.1}] [expr {$inner + $side * 0.05}] [expr {$cx + 0.1}] [expr {$outer - $side * 0.05}]]
+            set stack_y [expr {$y + $side * $offset}]
+            column_stack $cx $stack_y
+            drop $source $cx $stack_y
         }
-        rect via2 {*}$via
 
-        # Take every fourth column of each kind out to its bus
-        switch [expr {$i % 4}] {
-            0 {
-                rect via3 {*}$via
-                drop $drain $cx $drain_inner
-            }
-            1 {
-                rect via3 {*}$via
-                drop $source $cx $inner
-            }
-            2 {
-                rect metal2 [expr {$cx - 0.3}] [expr {$gate_y - 0.1}] [expr {$cx + 0.3}] [expr {$gate_y + 0.1}]
-                rect metal3 [expr {$cx - 0.15}] [expr {$gate_y - $side * 0.15}] [expr {$cx + 0.15}] [expr {$gate_y + $side * 0.35}]
-                square via2 $cx $gate_y 0.1
-                square via3 $cx $gate_y 0.1
-                drop $gate $cx $gate_y
-            }
+        # Gate out from the strap on the source side at every other drain column
+        if {$i % 4 == 1} {
+            rect metal2 [expr {$cx - 0.3}] [expr {$gate_y - 0.1}] [expr {$cx + 0.3}] [expr {$gate_y + 0.1}]
+            rect metal3 [expr {$cx - 0.15}] [expr {$gate_y - $side * 0.15}] [expr {$cx + 0.15}] [expr {$gate_y + $side * 0.35}]
+            square via2 $cx $gate_y 0.1
+            square via3 $cx $gate_y 0.1
+            drop $gate $cx $gate_y
         }
     }
+}
+
+# Stack a contact column up to Metal4
+proc column_stack {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
+    square via1 $x $y 0.1
+    square via2 $x $y 0.1
+    square via3 $x $y 0.1
 }
 
 # Place a row of instances with their first columns on a grid, return its end
@@ -166,8 +164,8 @@ proc transistor_row {order start grid_offset y side} {
         set finger [expr {double($width) / $fingers}]
         set pitch [expr {$length + 0.38}]
 
-        # First column on the 4-column grid, so that drain lines of the two rows alternate
-        set step [expr {4 * $pitch}]
+        # First column on a two-column grid, so that drain lines of the two rows alternate
+        set step [expr {2 * $pitch}]
         set first [expr {ceil(($x + 1.3 - $grid_offset) / $step) * $step + $grid_offset}]
         set centre [expr {$first + $fingers * $pitch / 2.0}]
         incr table(count,$item)
@@ -304,7 +302,7 @@ foreach item [concat end_dummy $pmos_order end_dummy] {
     set pmos_width [expr {$pmos_width + [lindex $table($item) 3] * 0.51 + 2.04}]
 }
 set pmos_start [expr {($row_start + $nmos_end - $pmos_width) / 2.0}]
-set pmos_end [transistor_row $pmos_order $pmos_start 1.02 $pmos_y 1]
+set pmos_end [transistor_row $pmos_order $pmos_start 0.51 $pmos_y 1]
 set ring [list [expr {$pmos_start - 1.5}] [expr {$pmos_y - $pmos_ring - 0.3}] [expr {$pmos_end + 1.5}] [expr {$pmos_y + $pmos_ring + 0.3}]]
 tap_ring ns {*}$ring
 rect nwell [expr {[lindex $ring 0] - 0.5}] [expr {[lindex $ring 1] - 0.5}] [expr {[lindex $ring 2] + 0.5}] [expr {[lindex $ring 3] + 0.5}]
