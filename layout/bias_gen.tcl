@@ -62,7 +62,6 @@ set ports {vbn vbp vmix vcmi vbb vdd vss}
 
 set gap 2.0
 set channel_top -17.0
-set bus_pitch 1.2
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -314,11 +313,11 @@ for {set node 1} {$node < $divider_segments} {incr node} {
         [expr {$segment_x($node) + 0.18}] [expr {$side * $end + 0.185}]
 }
 foreach {node net} $divider_taps {
-    set segment [expr {min($node, $divider_segments - 1)}]
     if {$node % 2} {
         set segment [expr {$node - 1}]
         top_tap $segment_x($segment) $end [expr {$segment_x($segment) + 0.9}] $net
     } else {
+        set segment [expr {min($node, $divider_segments - 1)}]
         rect metal2 [expr {$segment_x($segment) - 0.25}] [expr {-$end - 0.185}] [expr {$segment_x($segment) + 0.25}] [expr {-$end + 0.185}]
         stack $segment_x($segment) [expr {-$end}]
         drop $net $segment_x($segment) [expr {-$end + 0.25}]

@@ -15,7 +15,7 @@ set devices {
 set nmos_order {cg cg_dummy cs cs_off cs_off cs cg_dummy cg cg cg_dummy cs cs_off cs_off cs cg_dummy cg}
 set pmos_order {source_p pmos_dummy source_n source_n pmos_dummy source_p source_p pmos_dummy source_n source_n pmos_dummy source_p}
 
-# Resistors: width, length, count
+# Resistors: width, length and, for the degeneration, count
 set degeneration_p {3 16 4}
 set degeneration_n {6 16 4}
 set output_pull {2 12.8}
@@ -24,10 +24,10 @@ set load_length 100
 set load_segments 8
 set gate_feed {0.5 15}
 
-# MIM capacitors: side and count
-set input_cap {48 1}
+# MIM capacitors: side, and count for the arrays
+set input_cap 48
 set vbn_decoupling {40 4}
-set vbp_decoupling {50 1}
+set vbp_decoupling 50
 set tuning_unit {3 4}
 set trim_cap 5
 
@@ -66,7 +66,7 @@ proc place {device name x y args} {
 
 # Run Metal4 from y to the bus of net and drop a via on it
 proc drop {net x y} {
-    global bus_y bus_width
+    global bus_y
     set bus $bus_y($net)
     set reach [expr {$bus > $y ? 0.25 : -0.25}]
     rect metal4 [expr {$x - 0.14}] [expr {$y - $reach * 0.6}] [expr {$x + 0.14}] [expr {$bus + $reach}]
@@ -90,9 +90,8 @@ proc stack {x y} {
 }
 
 # Transistor with drains taken to one side and sources and gates to the other.
-# The generator draws no Metal2 on the contact columns, and each column gets its own
-# short stack, because long drain and source straps side by side couple the outputs
-# to the input and to the substrate unequally.
+# Each contact column gets its own short stack instead of the generator's Metal2 and a
+# strap, because drain and source metal side by side couples the outputs unequally.
 proc transistor {name type finger length fingers x y drain gate source side} {
     place sg13_lv_$type $name $x $y w $finger l $length nf $fingers \
         conn_gates [expr {$fingers > 1}] guard 0 viasrc 0 viadrn 0
@@ -157,7 +156,7 @@ proc column_stack {x y} {
 
 # Place a row of instances with their first columns on a grid, return its end
 proc transistor_row {order start grid_offset y side} {
-    global devices table
+    global table
     set x $start
     foreach item [concat end_dummy $order end_dummy] {
         lassign $table($item) type width length fingers drain gate source
@@ -266,6 +265,7 @@ set nmos_finger [expr {double([lindex $table(cg) 1]) / [lindex $table(cg) 3]}]
 set pmos_finger [expr {double([lindex $table(source_p) 1]) / [lindex $table(source_p) 3]}]
 set nmos_half [expr {$nmos_finger / 2.0 + 0.37}]
 set pmos_half [expr {$pmos_finger / 2.0 + 0.37}]
+set column_pitch [expr {[lindex $table(cg) 2] + 0.38}]
 set nmos_y 0.0
 set nmos_ring [expr {$nmos_half + 1.3}]
 
@@ -299,10 +299,10 @@ ring_tap [expr {[lindex $ring 2] - 0.3}] [expr {[lindex $ring 1] + 0.3}] vss
 set table(end_dummy) [list pmos $pmos_finger 0.13 1 vdd vdd vdd]
 set pmos_width 0.0
 foreach item [concat end_dummy $pmos_order end_dummy] {
-    set pmos_width [expr {$pmos_width + [lindex $table($item) 3] * 0.51 + 2.04}]
+    set pmos_width [expr {$pmos_width + ([lindex $table($item) 3] + 4) * $column_pitch}]
 }
 set pmos_start [expr {($row_start + $nmos_end - $pmos_width) / 2.0}]
-set pmos_end [transistor_row $pmos_order $pmos_start 0.51 $pmos_y 1]
+set pmos_end [transistor_row $pmos_order $pmos_start $column_pitch $pmos_y 1]
 set ring [list [expr {$pmos_start - 1.5}] [expr {$pmos_y - $pmos_ring - 0.3}] [expr {$pmos_end + 1.5}] [expr {$pmos_y + $pmos_ring + 0.3}]]
 tap_ring ns {*}$ring
 rect nwell [expr {[lindex $ring 0] - 0.5}] [expr {[lindex $ring 1] - 0.5}] [expr {[lindex $ring 2] + 0.5}] [expr {[lindex $ring 3] + 0.5}]
@@ -313,12 +313,18 @@ ring_tap [expr {[lindex $ring 2] - 0.3}] [expr {[lindex $ring 3] - 0.3}] vdd
 lassign $degeneration_p width_p length_p count_p
 lassign $degeneration_n width_n length_n count_n
 set resistor_base [expr {$north_end + 3.0}]
-set top_vdd [expr {max($resistor_base + max($length_p, $length_n) + 4.0, $north_end + [lindex $vbp_decoupling 0] + 7.7)}]
+set top_vdd [expr {max($resistor_base + max($length_p, $length_n) + 4.0, $north_end + $vbp_decoupling + 7.7)}]
 set order {}
-for {set i 0} {$i < $count_p} {incr i} {
-    lappend order [expr {$i % 2 ? "n p" : "p n"}]
+set placed(p) 0
+set placed(n) 0
+for {set i 0} {$i < max($count_p, $count_n)} {incr i} {
+    foreach kind [expr {$i % 2 ? {n p} : {p n}}] {
+        if {$placed($kind) < [set count_$kind]} {
+            lappend order $kind
+            incr placed($kind)
+        }
+    }
 }
-set order [join $order]
 set span 0.0
 foreach kind $order {
     set span [expr {$span + [set width_$kind] + 3.0}]
@@ -340,21 +346,21 @@ resistor rppd pull_up $width $length $x [expr {$resistor_base + $length / 2.0}] 
 set north_east [expr {$x + 3.0}]
 
 # vbp decoupling west of the resistors
-lassign $vbp_decoupling side count
+set side $vbp_decoupling
 set x [expr {$row_start - $side / 2.0 - 4.0}]
 set cap_y [expr {$north_end + 3.5 + $side / 2.0 + 0.6}]
 capacitor vbp_decoupling $side $x $cap_y $bus_y(vdd) $bus_y(vbp)
 set west [expr {$x - $side / 2.0 - 3.0}]
 
 # Input capacitor, vbn decoupling and gate feed below the south buses
-lassign $input_cap side count
+set side $input_cap
 set south_top [expr {$south_end - 3.5}]
 set x [expr {$west + 3.0 + $side / 2.0}]
 set cap_y [expr {$south_top - $side / 2.0 - 0.6}]
 capacitor input_cap $side $x $cap_y $bus_y(rfin) $bus_y(csg)
 set x [expr {$x + $side / 2.0 + 4.0}]
 lassign $vbn_decoupling side count
-set bottom [expr {$south_top - max($side, [lindex $input_cap 0]) - 1.2 - 3.5}]
+set bottom [expr {$south_top - max($side, $input_cap) - 1.2 - 3.5}]
 for {set i 1} {$i <= $count} {incr i} {
     set x [expr {$x + $side / 2.0 + 0.6}]
     capacitor vbn_decoupling_$i $side $x [expr {$south_top - $side / 2.0 - 0.6}] $bus_y(vbn) $bottom
@@ -420,7 +426,6 @@ foreach i [list 0 [expr {$load_segments - 1}]] net {out_p out_n} {
     rect metal3 [expr {$west_end - 0.3}] $segment_y($i) [expr {$west_end + 0.3}] $bus_y($net)
     rect via2 [expr {$west_end - 0.1}] [expr {$segment_y($i) - $pad_half + 0.05}] [expr {$west_end + 0.1}] [expr {$segment_y($i) + $pad_half - 0.05}]
 }
-set east_edge [expr {$load_x + $end + 1.0}]
 
 # Buses
 foreach net {vss rfin csg vbn} {
