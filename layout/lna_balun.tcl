@@ -31,7 +31,7 @@ set vbp_decoupling 50
 set tuning_unit {3 4}
 set trim_cap 5
 
-set bus_space 0.8
+set bus_space 1.2
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -93,8 +93,18 @@ proc stack {x y} {
 # Each contact column gets its own short stack instead of the generator's Metal2 and a
 # strap, because drain and source metal side by side couples the outputs unequally.
 proc transistor {name type finger length fingers x y drain gate source side} {
-    place sg13_lv_$type $name $x $y w $finger l $length nf $fingers \
-        conn_gates [expr {$fingers > 1}] guard 0 viasrc 0 viadrn 0
+    # Contact the gates of a multi-finger device on the source side only, which keeps
+    # the gate strap away from the drain lines, then centre the device itself
+    set several [expr {$fingers > 1}]
+    set size [place sg13_lv_$type $name $x $y w $finger l $length nf $fingers \
+        conn_gates $several guard 0 viasrc 0 viadrn 0 \
+        topc [expr {!$several || $side > 0}] botc [expr {!$several || $side < 0}]]
+    set missing [expr {$finger + 0.74 - [lindex $size 1]}]
+    if {$missing > 0.001} {
+        select cell $name
+        move [expr {$side > 0 ? "n" : "s"}] [snap [expr {$missing / 2.0}]]um
+        select clear
+    }
     set pitch [expr {$length + 0.38}]
     for {set i 0} {$i <= $fingers} {incr i} {
         set column($i) [expr {$x + ($i - $fingers / 2.0) * $pitch}]
@@ -120,22 +130,32 @@ proc transistor {name type finger length fingers x y drain gate source side} {
     }
 
     # Several fingers: sources on the even columns, the outer ones included, so that
-    # the outputs see the smaller diffusion
+    # the outputs see the smaller diffusion. Drains and sources each share a strap in
+    # their own half and leave on few lines, which keeps the gate lines away from the
+    # source lines and the drain lines few where they cross the other output.
     set offset [expr {$finger / 4.0}]
+    set source_y [expr {$y + $side * $offset}]
+    set drain_y [expr {$y - $side * $offset}]
+    set last_source [expr {$fingers - $fingers % 2}]
+    set last_drain [expr {$fingers - 1 + $fingers % 2}]
+    rect metal3 [expr {$column(0) - 0.14}] [expr {$source_y - 0.3}] [expr {$column($last_source) + 0.14}] [expr {$source_y + 0.3}]
+    rect metal3 [expr {$column(1) - 0.14}] [expr {$drain_y - 0.3}] [expr {$column($last_drain) + 0.14}] [expr {$drain_y + 0.3}]
     for {set i 0} {$i <= $fingers} {incr i} {
         set cx $column($i)
-        if {$i % 2} {
-            set stack_y [expr {$y - $side * $offset}]
-            column_stack $cx $stack_y
-            drop $drain $cx $stack_y
+        if {$i % 4 == 1} {
+            column_stack $cx $drain_y
+            drop $drain $cx $drain_y
+        } elseif {$i % 2} {
+            column_stack $cx $drain_y metal3
+        } elseif {$i % 16 == 0} {
+            column_stack $cx $source_y
+            drop $source $cx $source_y
         } else {
-            set stack_y [expr {$y + $side * $offset}]
-            column_stack $cx $stack_y
-            drop $source $cx $stack_y
+            column_stack $cx $source_y metal3
         }
 
-        # Gate out from the strap on the source side at every other drain column
-        if {$i % 4 == 1} {
+        # Gate out from the strap on the source side between the source lines
+        if {$i % 16 == 2} {
             rect metal2 [expr {$cx - 0.3}] [expr {$gate_y - 0.1}] [expr {$cx + 0.3}] [expr {$gate_y + 0.1}]
             rect metal3 [expr {$cx - 0.15}] [expr {$gate_y - $side * 0.15}] [expr {$cx + 0.15}] [expr {$gate_y + $side * 0.35}]
             square via2 $cx $gate_y 0.1
@@ -145,13 +165,15 @@ proc transistor {name type finger length fingers x y drain gate source side} {
     }
 }
 
-# Stack a contact column up to Metal4
-proc column_stack {x y} {
+# Stack a contact column up to Metal3, or to Metal4 where a line leaves
+proc column_stack {x y {top metal4}} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
     rect metal3 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
     square via1 $x $y 0.1
     square via2 $x $y 0.1
-    square via3 $x $y 0.1
+    if {$top eq "metal4"} {
+        square via3 $x $y 0.1
+    }
 }
 
 # Place a row of instances with their first columns on a grid, return its end
@@ -280,7 +302,7 @@ proc stack_buses {names widths start direction} {
     return $y
 }
 
-set south_end [stack_buses {vss rfin csg vbn} {1.5 1.0 0.8 0.8} [expr {$nmos_y - $nmos_ring - 2.0}] -1]
+set south_end [stack_buses {vss rfin csg vbn} {1.5 0.8 0.4 0.4} [expr {$nmos_y - $nmos_ring - 2.0}] -1]
 set output_end [stack_buses {out_n out_p} {1.5 1.5} [expr {$nmos_y + $nmos_ring + 2.0}] 1]
 set pmos_ring [expr {$pmos_half + 1.3}]
 set pmos_y [expr {$output_end + 1.7 + $pmos_ring}]
