@@ -2,48 +2,71 @@
 
 # Transistors: name, type, total width, length, fingers, drain, gate, source
 set transistors {
-    {M1   nmos 5    0.13 2  nref  nref  vss}
-    {M2   nmos 40   0.13 16 vpr   nref  nrs}
-    {M20  nmos 2.5  0.13 1  ctail nref  vss}
+    {M1A  nmos 20   0.5  4  nref  nref  vss}
+    {M1B  nmos 20   0.5  4  nref  nref  vss}
+    {M1C  nmos 20   0.5  4  nref  nref  vss}
+    {M1D  nmos 20   0.5  4  nref  nref  vss}
+    {M2A  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2B  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2C  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2D  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2E  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2F  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2G  nmos 80   0.5  16 vpr   nref  nrs}
+    {M2H  nmos 80   0.5  16 vpr   nref  nrs}
+    {M20  nmos 10   0.5  2  ctail nref  vss}
+    {M32  nmos 10   0.5  2  cst   nref  vss}
+    {M33  nmos 4.5  0.5  1  cd    nref  vss}
     {M9   nmos 10   0.13 4  vbn   vbn   vss}
+    {M29  nmos 12   0.5  6  vbn   cf    vss}
     {M13A nmos 10   0.13 4  rep   vbn   vss}
     {M13B nmos 10   0.13 4  rep   vbn   vss}
     {M6   nmos 4    0.13 2  su    vbn   vss}
     {M7   nmos 1    0.13 1  vpr   su    vss}
     {M11  nmos 2    1    1  vbb   vbb   vss}
+    {M28  nmos 2    0.5  1  cd    cd    vss}
     {M17  nmos 16   0.5  4  oa    oa    vss}
     {M18  nmos 16   0.5  4  vbp   oa    vss}
     {M19  nmos 10   0.4  2  bd    vcmi  bt}
-    {M21  nmos 4    0.5  1  ob    bd    ctail}
-    {M22  nmos 4    0.5  1  vcmi  ref70 ctail}
+    {M21  nmos 4    0.5  1  ob    bds   ctail}
+    {M22  nmos 4    0.5  1  vcmi  ref60 ctail}
+    {M30  nmos 20   0.5  4  pd    ref65 cst}
+    {M31  nmos 20   0.5  4  vdd   srep  cst}
     {M10  pmos 10   0.5  5  vbb   vpr   vdd}
-    {M3   pmos 18   0.5  9  nref  vpr   vdd}
-    {M4   pmos 18   0.5  9  vpr   vpr   vdd}
-    {M8   pmos 36   0.5  18 vbn   vpr   vdd}
     {M14  pmos 6    0.5  3  tail  vpr   vdd}
+    {M25  pmos 6    0.5  3  ctl   vpr   vdd}
+    {M3   pmos 72   0.5  36 nref  vpr   vdd}
+    {M4   pmos 72   0.5  36 vpr   vpr   vdd}
+    {M8   pmos 36   0.5  18 vbn   vpr   vdd}
     {M15  pmos 20   0.5  4  oa    rep   tail}
     {M16  pmos 20   0.5  4  vbp   ref35 tail}
+    {M26  pmos 20   0.5  4  cd    vbp   ctl}
+    {M27  pmos 20   0.5  4  vss   ref20 ctl}
     {M12A pmos 8    0.13 2  rep   vbp   srep}
     {M12B pmos 8    0.13 2  rep   vbp   srep}
     {M23  pmos 8    0.5  1  ob    ob    vdd}
     {M24  pmos 8    0.5  1  vcmi  ob    vdd}
+    {M34  pmos 2    0.5  1  pd    pd    vdd}
+    {M35  pmos 2    0.5  1  cd    pd    vdd}
     {M5   pmos 0.3  20   1  su    vss   vdd}
 }
 
 # Resistors: name, type, width, length, top end, bottom end
 set resistors {
-    {R1  rppd 1 11   nrs  vss}
+    {R1  rppd 4 9.4  nrs  vss}
     {R2A rppd 1 16   vdd  srep}
     {R2B rppd 1 16   vdd  srep}
-    {R3  rppd 2 26.5 vdd  bd}
+    {R3  rppd 2 26   vdd  bd}
     {R4  rppd 2 14.5 bt   vss}
 }
 
-# Divider: segment size and the nets tapped at chain nodes
-set divider_width 0.5
-set divider_length 9
-set divider_segments 20
-set divider_taps {0 vss 5 vmix 7 ref35 14 ref70 20 vdd}
+# Folded rhigh chains: width, segment length, segments, and the nets tapped at chain
+# nodes; LVS joins the segments between taps into the schematic's resistors
+set chains {
+    {0.5 9  20 {0 vss 4 ref20 5 vmix 7 ref35 12 ref60 13 ref65 20 vdd}}
+    {0.5 18 21 {0 bd 3 bds 21 vss}}
+    {0.5 18 10 {0 cd 10 cf}}
+}
 
 # MIM capacitors: name, side, top plate, bottom plate
 set capacitors {
@@ -52,12 +75,13 @@ set capacitors {
     {C1 26 vdd  vbp}
     {C2 20 vmix vss}
     {C3 20 ref35 vss}
-    {C4 20 ref70 vss}
+    {C4 20 ref60 vss}
     {C5 30 vcmi vss}
+    {C8 40 cf   vss}
 }
 
 # Channel buses from the top down; ports first
-set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep tail oa ref35 ref70 ctail bd bt ob}
+set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep tail oa ref20 ref35 ref60 ref65 ctail bd bds bt ob cd cf ctl pd cst}
 set ports {vbn vbp vmix vcmi vbb vdd vss}
 
 set gap 2.0
@@ -257,8 +281,10 @@ foreach net $buses {
 set channel_bottom $y
 
 # Transistor rows; NAME.K is part K of a device split into equal parts
-set nmos_order {M2.1 M1 M2.2 M20 M9 M13A M13B M6 M7 M11 M17.1 M18.1 M18.2 M17.2 M19 M21 M22}
-set pmos_order {M10 M14 M8.1 M3 M4 M8.2 M15.1 M16.1 M16.2 M15.2 M12A M12B M23 M24 M5}
+set nmos_order {M2A M2B M1A M2C M2D M1B M1C M2E M2F M1D M2G M2H M20 M32 M33 M9 M29 M13A M13B
+    M6 M7 M11 M28 M17.1 M18.1 M18.2 M17.2 M19 M21 M22 M30 M31}
+set pmos_order {M10 M14 M25 M8.1 M3.1 M4.1 M4.2 M3.2 M8.2 M15.1 M16.1 M16.2 M15.2 M26 M27
+    M12A M12B M23 M24 M34 M35 M5}
 foreach device $transistors {
     set table([lindex $device 0]) [lrange $device 1 end]
 }
@@ -300,30 +326,34 @@ foreach device $resistors {
     set x [expr {$x + $span + $gap}]
 }
 
-# Divider chain folded in a row, joined on Metal2
+# rhigh chains folded in a row, joined on Metal2
 set pitch 2.4
-set end [expr {$divider_length / 2.0 + 0.24}]
-for {set i 0} {$i < $divider_segments} {incr i} {
-    set segment_x($i) [expr {$x + $i * $pitch}]
-    place rhigh R[expr {10 + $i}] $segment_x($i) 0 w $divider_width l $divider_length bar 0 guard 0
-}
-for {set node 1} {$node < $divider_segments} {incr node} {
-    set side [expr {$node % 2 ? 1 : -1}]
-    rect metal2 [expr {$segment_x([expr {$node - 1}]) - 0.18}] [expr {$side * $end - 0.185}] \
-        [expr {$segment_x($node) + 0.18}] [expr {$side * $end + 0.185}]
-}
-foreach {node net} $divider_taps {
-    if {$node % 2} {
-        set segment [expr {$node - 1}]
-        top_tap $segment_x($segment) $end [expr {$segment_x($segment) + 0.9}] $net
-    } else {
-        set segment [expr {min($node, $divider_segments - 1)}]
-        rect metal2 [expr {$segment_x($segment) - 0.25}] [expr {-$end - 0.185}] [expr {$segment_x($segment) + 0.25}] [expr {-$end + 0.185}]
-        stack $segment_x($segment) [expr {-$end}]
-        drop $net $segment_x($segment) [expr {-$end + 0.25}]
+set count 0
+foreach chain $chains {
+    lassign $chain width length segments taps
+    set end [expr {$length / 2.0 + 0.24}]
+    for {set i 0} {$i < $segments} {incr i} {
+        set segment_x($i) [expr {$x + $i * $pitch}]
+        place rhigh chain_[incr count] $segment_x($i) 0 w $width l $length bar 0 guard 0
     }
+    for {set node 1} {$node < $segments} {incr node} {
+        set side [expr {$node % 2 ? 1 : -1}]
+        rect metal2 [expr {$segment_x([expr {$node - 1}]) - 0.18}] [expr {$side * $end - 0.185}] \
+            [expr {$segment_x($node) + 0.18}] [expr {$side * $end + 0.185}]
+    }
+    foreach {node net} $taps {
+        if {$node % 2} {
+            set segment [expr {$node - 1}]
+            top_tap $segment_x($segment) $end [expr {$segment_x($segment) + 0.9}] $net
+        } else {
+            set segment [expr {min($node, $segments - 1)}]
+            rect metal2 [expr {$segment_x($segment) - 0.25}] [expr {-$end - 0.185}] [expr {$segment_x($segment) + 0.25}] [expr {-$end + 0.185}]
+            stack $segment_x($segment) [expr {-$end}]
+            drop $net $segment_x($segment) [expr {-$end + 0.25}]
+        }
+    }
+    set x [expr {$x + $segments * $pitch + 2.0}]
 }
-set x [expr {$x + $divider_segments * $pitch + 1.0}]
 set row_end $x
 
 # Capacitors below the channel

@@ -2,13 +2,13 @@
 
 # Row devices: name, type, total width, length, fingers, drain, gate, source
 set devices {
-    {cg       nmos 50 0.13 20 out_p vbn rfin}
-    {cs       nmos 60 0.13 24 out_n csg vss}
-    {cs_off   nmos 60 0.13 24 out_p csg csg}
-    {cg_dummy nmos 50 0.13 20 out_n vss vss}
-    {source_p pmos 24 0.13 6  out_p vbp sp}
-    {source_n pmos 48 0.13 12 out_n vbp sn}
-    {pmos_dummy pmos 24 0.13 6 out_p vdd vdd}
+    {cg       nmos 60 0.13 6 out_p vbn rfin}
+    {cs       nmos 80 0.13 8 out_n csg vss}
+    {cs_off   nmos 80 0.13 8 out_p csg csg}
+    {cg_dummy nmos 60 0.13 6 out_n vss vss}
+    {source_p pmos 40 0.13 5 out_p vbp sp}
+    {source_n pmos 64 0.13 8 out_n vbp sn}
+    {pmos_dummy pmos 24 0.13 3 out_p vdd vdd}
 }
 
 # Common-centroid order of the instances in each row, four of each device
@@ -16,20 +16,20 @@ set nmos_order {cg cg_dummy cs cs_off cs_off cs cg_dummy cg cg cg_dummy cs cs_of
 set pmos_order {source_p pmos_dummy source_n source_n pmos_dummy source_p source_p pmos_dummy source_n source_n pmos_dummy source_p}
 
 # Resistors: width, length and, for the degeneration, count
-set degeneration_p {3 16 4}
-set degeneration_n {6 16 4}
-set output_pull {2 12.8}
+set degeneration_p {5 13 4}
+set degeneration_n {8 13 4}
+set output_pull {}
 set load_width 1
 set load_length 100
 set load_segments 8
 set gate_feed {0.5 15}
 
 # MIM capacitors: side, and count for the arrays
-set input_cap 48
+set input_cap 60
 set vbn_decoupling {40 4}
 set vbp_decoupling 50
-set tuning_unit {3 4}
-set trim_cap 5
+set tuning_unit {3 2}
+set trim_cap 3
 
 set bus_space 1.2
 
@@ -361,11 +361,15 @@ foreach kind $order {
     set x [expr {$x + $width + 3.0}]
 }
 
-# Pull-up to out_p east of the PMOS row
-lassign $output_pull width length
-set x [expr {$pmos_end + 6.0}]
-resistor rppd pull_up $width $length $x [expr {$resistor_base + $length / 2.0}] $top_vdd $bus_y(out_p)
-set north_east [expr {$x + 3.0}]
+set north_east [expr {max($x, $pmos_end + 2.0) + 3.0}]
+
+# Pull-up to out_p, where there is one, east of the PMOS row and the resistors
+if {[llength $output_pull]} {
+    lassign $output_pull width length
+    set x [expr {$north_east + 3.0}]
+    resistor rppd pull_up $width $length $x [expr {$resistor_base + $length / 2.0}] $top_vdd $bus_y(out_p)
+    set north_east [expr {$x + 3.0}]
+}
 
 # vbp decoupling west of the resistors
 set side $vbp_decoupling
@@ -394,12 +398,12 @@ resistor rhigh gate_feed $width $length $x [expr {$south_top - $length / 2.0 - 1
 set south_east [expr {$x + 3.0}]
 
 # Output pair to the east with its tuning arrays beside it
-set east [expr {max($nmos_end, $south_east, $north_east) + 4.0}]
+set east [expr {max($nmos_end, $north_east) + 4.0}]
 lassign $tuning_unit side count
 set unit_pitch [expr {$side + 5.0}]
 set array_gap [expr {$side / 2.0 + 0.6 + 3.5}]
 set high_vss [expr {$bus_y(out_p) + 2 * $array_gap + $bus_width(out_p) / 2.0 + 3.0}]
-set low_vss [expr {$bus_y(out_n) - 2 * $array_gap - $bus_width(out_n) / 2.0 - 3.0}]
+set low_vss [expr {max($bus_y(out_n) - 2 * $array_gap - $bus_width(out_n) / 2.0 - 3.0, $bus_y(vss) + $bus_width(vss) / 2.0 + 2.0)}]
 set x [expr {$east + 2.0}]
 for {set i 1} {$i <= $count} {incr i} {
     set unit_x [expr {$x + $side / 2.0}]
@@ -411,16 +415,23 @@ set x [expr {$x + $trim_cap / 2.0}]
 capacitor trim $trim_cap $x [expr {$bus_y(out_p) + $bus_width(out_p) / 2.0 + $array_gap + 1.0}] $bus_y(out_p) $high_vss
 set x [expr {$x + $trim_cap / 2.0 + 4.0}]
 
-# vss spine joining the array straps, the south bus and the bottom strap
+# vss spine joining the array straps to the south bus
 set spine $x
-rect metal4 [expr {$spine - 0.5}] [expr {$bottom - 1.0}] [expr {$spine + 0.5}] [expr {$high_vss + 1.0}]
-foreach y [list $high_vss $low_vss $bus_y(vss) $bottom] {
+rect metal4 [expr {$spine - 0.5}] [expr {$bus_y(vss) - 0.5}] [expr {$spine + 0.5}] [expr {$high_vss + 1.0}]
+foreach y [list $high_vss $low_vss $bus_y(vss)] {
     rect via3 [expr {$spine - 0.4}] [expr {$y - 0.4}] [expr {$spine + 0.4}] [expr {$y + 0.4}]
 }
 rect metal3 [expr {$east + 1.0}] [expr {$high_vss - 1.0}] [expr {$spine + 0.5}] [expr {$high_vss + 1.0}]
 rect metal3 [expr {$east + 1.0}] [expr {$low_vss - 1.0}] [expr {$spine + 0.5}] [expr {$low_vss + 1.0}]
-rect metal3 $west [expr {$bottom - 1.0}] [expr {$spine + 0.5}] [expr {$bottom + 1.0}]
 set x [expr {$spine + 3.0}]
+
+# Bottom vss strap under the south capacitors, joined to the south bus at both ends
+set bottom_end [expr {$south_east + 2.0}]
+rect metal3 $west [expr {$bottom - 1.0}] $bottom_end [expr {$bottom + 1.0}]
+foreach riser_x [list [expr {$west + 1.0}] [expr {$bottom_end - 1.0}]] {
+    riser $riser_x $bottom $bus_y(vss) 1.0
+    rect via2 [expr {$riser_x - 0.4}] [expr {$bottom - 0.4}] [expr {$riser_x + 0.4}] [expr {$bottom + 0.4}]
+}
 
 # Load resistor folded across the centre line of the pair, ends to the west
 set segment_length [expr {double($load_length) / $load_segments}]
@@ -451,7 +462,7 @@ foreach i [list 0 [expr {$load_segments - 1}]] net {out_p out_n} {
 
 # Buses
 foreach net {vss rfin csg vbn} {
-    set reach [expr {$net eq "vss" ? $spine + 0.5 : max($south_east, $nmos_end + 2.0)}]
+    set reach [expr {$net eq "vss" ? max($spine + 0.5, $bottom_end) : max($south_east, $nmos_end + 2.0)}]
     set half [expr {$bus_width($net) / 2.0}]
     rect metal3 $west [expr {$bus_y($net) - $half}] $reach [expr {$bus_y($net) + $half}]
 }
