@@ -68,16 +68,16 @@ set chains {
     {0.5 18 10 {0 cd 10 cf}}
 }
 
-# MIM capacitors: name, side, top plate, bottom plate
+# MIM capacitors: name, side, top plate, bottom plate, part of the row above
 set capacitors {
-    {C6 25 vdd  vpr}
-    {C7 20 nref vss}
-    {C1 26 vdd  vbp}
-    {C2 20 vmix vss}
-    {C3 20 ref35 vss}
-    {C4 20 ref60 vss}
-    {C5 30 vcmi vss}
-    {C8 40 cf   vss}
+    {C6 25 vdd   vpr  pmos}
+    {C1 26 vdd   vbp  pmos}
+    {C2 20 vmix  vss  chains}
+    {C3 20 ref35 vss  chains}
+    {C4 20 ref60 vss  chains}
+    {C8 40 cf    vss  chains}
+    {C5 30 vcmi  vss  nmos}
+    {C7 20 nref  vss  nmos}
 }
 
 # Channel buses from the top down; ports first
@@ -114,8 +114,16 @@ proc place {device name x y args} {
 proc drop {net x ytop} {
     global bus_y
     set y $bus_y($net)
+    reach $net $x
     rect metal4 [expr {$x - 0.14}] [expr {$y - 0.25}] [expr {$x + 0.14}] $ytop
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Record how far a bus must run
+proc reach {net x} {
+    global bus_start bus_end
+    if {![info exists bus_start($net)] || $x < $bus_start($net)} {set bus_start($net) $x}
+    if {![info exists bus_end($net)] || $x > $bus_end($net)} {set bus_end($net) $x}
 }
 
 # Stack Metal2 up to Metal4 on a small pad
@@ -163,7 +171,7 @@ proc transistor {name type width length fingers x y drain gate source} {
             }
             rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
         }
-        rect metal3 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_y + 0.35}]
+        rect metal3 [expr {min($x, $gate_x) - 0.15}] [expr {$gate_y - 0.15}] [expr {max($x, $gate_x) + 0.15}] [expr {$gate_y + 0.35}]
         rect via2 [expr {$x - 0.1}] [expr {$gate_y - 0.1}] [expr {$x + 0.1}] [expr {$gate_y + 0.1}]
         rect via3 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
         drop $gate $gate_x [expr {$gate_y + 0.15}]
@@ -260,6 +268,7 @@ proc capacitor {name side top bottom x y_top} {
         rect via3 [expr {$px - 0.1}] [expr {$via_y - 0.1}] [expr {$px + 0.1}] [expr {$via_y + 0.1}]
         rect via2 [expr {$px - 0.1}] [expr {$via_y - 0.1}] [expr {$px + 0.1}] [expr {$via_y + 0.1}]
         set bus $bus_y($net)
+        reach $net $px
         rect metal2 [expr {$px - 0.15}] [expr {$via_y - 0.3}] [expr {$px + 0.15}] [expr {$bus + 0.25}]
         rect via2 [expr {$px - 0.1}] [expr {$bus - 0.1}] [expr {$px + 0.1}] [expr {$bus + 0.1}]
     }
@@ -281,10 +290,10 @@ foreach net $buses {
 set channel_bottom $y
 
 # Transistor rows; NAME.K is part K of a device split into equal parts
-set nmos_order {M2A M2B M1A M2C M2D M1B M1C M2E M2F M1D M2G M2H M20 M32 M33 M9 M29 M13A M13B
-    M6 M7 M11 M28 M17.1 M18.1 M18.2 M17.2 M19 M21 M22 M30 M31}
-set pmos_order {M10 M14 M25 M8.1 M3.1 M4.1 M4.2 M3.2 M8.2 M15.1 M16.1 M16.2 M15.2 M26 M27
-    M12A M12B M23 M24 M34 M35 M5}
+set nmos_order {M21 M19 M30 M22 M31 M20 M32 M33 M28 M29 M9 M13A M13B M6 M7 M11
+    M17.1 M18.1 M18.2 M17.2 M2A M2B M1A M2C M2D M1B M1C M2E M2F M1D M2G M2H}
+set pmos_order {M5 M34 M35 M23 M24 M12A M12B M10 M14 M25 M8.1 M3.1 M4.1 M4.2 M3.2 M8.2
+    M15.1 M16.1 M16.2 M15.2 M26 M27}
 foreach device $transistors {
     set table([lindex $device 0]) [lrange $device 1 end]
 }
@@ -306,27 +315,17 @@ proc transistor_row {order x margin} {
     return $x
 }
 
-# NMOS row on a substrate tap strip
+# PMOS row in one well, then the rhigh chains and the other resistors, then the NMOS
+# row, so that the chains' high-impedance taps stay short
 set group_start 2.0
-set x [transistor_row $nmos_order $group_start 1.2]
-tap_strip ps [expr {$group_start - 1.0}] $x -5.5 vss
-
-# PMOS row in one well
-set group_start [expr {$x + 3.0}]
+set anchor(pmos) $group_start
 set x [transistor_row $pmos_order $group_start 1.8]
 tap_strip ns [expr {$group_start - 1.0}] $x -5.5 vdd
 rect nwell [expr {$group_start - 1.5}] -6.3 [expr {$x + 0.5}] 5.0
 
-# Resistors
-set x [expr {$x + 3.0}]
-foreach device $resistors {
-    lassign $device name type width length top bottom
-    set span [expr {$width + 2.5}]
-    resistor $name $type $width $length [expr {$x + $span / 2.0}] 0 $top $bottom
-    set x [expr {$x + $span + $gap}]
-}
-
 # rhigh chains folded in a row, joined on Metal2
+set x [expr {$x + 3.0}]
+set anchor(chains) $x
 set pitch 2.4
 set count 0
 foreach chain $chains {
@@ -354,22 +353,38 @@ foreach chain $chains {
     }
     set x [expr {$x + $segments * $pitch + 2.0}]
 }
+
+# Resistors
+foreach device $resistors {
+    lassign $device name type width length top bottom
+    set span [expr {$width + 2.5}]
+    resistor $name $type $width $length [expr {$x + $span / 2.0}] 0 $top $bottom
+    set x [expr {$x + $span + $gap}]
+}
+
+# NMOS row on a substrate tap strip
+set group_start [expr {$x + 3.0}]
+set anchor(nmos) $group_start
+set x [transistor_row $nmos_order $group_start 1.2]
+tap_strip ps [expr {$group_start - 1.0}] $x -5.5 vss
 set row_end $x
 
-# Capacitors below the channel
+# Capacitors below the channel, each under the part of the row that uses it
 set x 1.0
 foreach device $capacitors {
-    lassign $device name side top bottom
+    lassign $device name side top bottom group
+    set x [expr {max($x, $anchor($group))}]
     capacitor $name $side $top $bottom [expr {$x + $side / 2.0 + 0.6}] [expr {$channel_bottom - 5.0}]
     set x [expr {$x + $side + 1.2 + 3.0}]
 }
 if {$x > $row_end} {set row_end $x}
 
-# Buses and port labels
+# Buses, each only as long as its connections need, ports out to the west edge
 set index 1
 foreach net $buses {
     set half [expr {$bus_width($net) / 2.0}]
-    rect metal3 0 [expr {$bus_y($net) - $half}] $row_end [expr {$bus_y($net) + $half}]
+    set start [expr {$net in $ports ? 0 : $bus_start($net) - 0.5}]
+    rect metal3 $start [expr {$bus_y($net) - $half}] [expr {$bus_end($net) + 0.5}] [expr {$bus_y($net) + $half}]
     if {$net in $ports} {
         box values 0 [snap [expr {$bus_y($net) - $half}]]um 1um [snap [expr {$bus_y($net) + $half}]]um
         label $net c metal3
