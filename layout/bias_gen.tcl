@@ -17,10 +17,16 @@ set transistors {
     {M20  nmos 10   0.5  2  ctail nref  vss}
     {M32  nmos 10   0.5  2  cst   nref  vss}
     {M33  nmos 4.5  0.5  1  cd    nref  vss}
-    {M9   nmos 10   0.13 4  vbn   vbn   vss}
+    {M9   nmos 10   0.13 1  vbn   vbn   vss}
     {M29  nmos 12   0.5  6  vbn   cf    vss}
-    {M13A nmos 10   0.13 4  rep   vbn   vss}
-    {M13B nmos 10   0.13 4  rep   vbn   vss}
+    {M13A nmos 10   0.13 1  rep   vbn   vss}
+    {M13B nmos 10   0.13 1  rep   vbn   vss}
+    {M13C nmos 10   0.13 1  rep   vbn   vss}
+    {M13D nmos 10   0.13 1  rep   vbn   vss}
+    {M13E nmos 10   0.13 1  rep   vbn   vss}
+    {M13F nmos 10   0.13 1  rep   vbn   vss}
+    {M13G nmos 10   0.13 1  rep   vbn   vss}
+    {M13H nmos 10   0.13 1  rep   vbn   vss}
     {M6   nmos 4    0.13 2  su    vbn   vss}
     {M7   nmos 1    0.13 1  vpr   su    vss}
     {M11  nmos 2    1    1  vbb   vbb   vss}
@@ -42,8 +48,14 @@ set transistors {
     {M16  pmos 20   0.5  4  vbp   ref35 tail}
     {M26  pmos 20   0.5  4  cd    vbp   ctl}
     {M27  pmos 20   0.5  4  vss   ref20 ctl}
-    {M12A pmos 8    0.13 2  rep   vbp   srep}
-    {M12B pmos 8    0.13 2  rep   vbp   srep}
+    {M12A pmos 8    0.13 1  rep   vbp   srep}
+    {M12B pmos 8    0.13 1  rep   vbp   srep}
+    {M12C pmos 8    0.13 1  rep   vbp   srep}
+    {M12D pmos 8    0.13 1  rep   vbp   srep}
+    {M12E pmos 8    0.13 1  rep   vbp   srep}
+    {M12F pmos 8    0.13 1  rep   vbp   srep}
+    {M12G pmos 8    0.13 1  rep   vbp   srep}
+    {M12H pmos 8    0.13 1  rep   vbp   srep}
     {M23  pmos 8    0.5  1  ob    ob    vdd}
     {M24  pmos 8    0.5  1  vcmi  ob    vdd}
     {M34  pmos 2    0.5  1  pd    pd    vdd}
@@ -54,8 +66,14 @@ set transistors {
 # Resistors: name, type, width, length, top end, bottom end
 set resistors {
     {R1  rppd 4 9.4  nrs  vss}
-    {R2A rppd 1 16   vdd  srep}
-    {R2B rppd 1 16   vdd  srep}
+    {R2A rppd 1 13   vdd  srep}
+    {R2B rppd 1 13   vdd  srep}
+    {R2C rppd 1 13   vdd  srep}
+    {R2D rppd 1 13   vdd  srep}
+    {R2E rppd 1 13   vdd  srep}
+    {R2F rppd 1 13   vdd  srep}
+    {R2G rppd 1 13   vdd  srep}
+    {R2H rppd 1 13   vdd  srep}
     {R3  rppd 2 26   vdd  bd}
     {R4  rppd 2 14.5 bt   vss}
 }
@@ -290,9 +308,9 @@ foreach net $buses {
 set channel_bottom $y
 
 # Transistor rows; NAME.K is part K of a device split into equal parts
-set nmos_order {M21 M19 M30 M22 M31 M20 M32 M33 M28 M29 M9 M13A M13B M6 M7 M11
+set nmos_order {M21 M19 M30 M22 M31 M20 M32 M33 M28 M29 M9 M13A M13B M13C M13D M13E M13F M13G M13H M6 M7 M11
     M17.1 M18.1 M18.2 M17.2 M2A M2B M1A M2C M2D M1B M1C M2E M2F M1D M2G M2H}
-set pmos_order {M5 M34 M35 M23 M24 M12A M12B M10 M14 M25 M8.1 M3.1 M4.1 M4.2 M3.2 M8.2
+set pmos_order {M5 M34 M35 M23 M24 M12A M12B M12C M12D M12E M12F M12G M12H M10 M14 M25 M8.1 M3.1 M4.1 M4.2 M3.2 M8.2
     M15.1 M16.1 M16.2 M15.2 M26 M27}
 foreach device $transistors {
     set table([lindex $device 0]) [lrange $device 1 end]
@@ -320,8 +338,8 @@ proc transistor_row {order x margin} {
 set group_start 2.0
 set anchor(pmos) $group_start
 set x [transistor_row $pmos_order $group_start 1.8]
-tap_strip ns [expr {$group_start - 1.0}] $x -5.5 vdd
-rect nwell [expr {$group_start - 1.5}] -6.3 [expr {$x + 0.5}] 5.0
+tap_strip ns [expr {$group_start - 1.0}] $x -6.5 vdd
+rect nwell [expr {$group_start - 1.5}] -7.3 [expr {$x + 0.5}] 6.0
 
 # rhigh chains folded in a row, joined on Metal2
 set x [expr {$x + 3.0}]
@@ -366,7 +384,7 @@ foreach device $resistors {
 set group_start [expr {$x + 3.0}]
 set anchor(nmos) $group_start
 set x [transistor_row $nmos_order $group_start 1.2]
-tap_strip ps [expr {$group_start - 1.0}] $x -5.5 vss
+tap_strip ps [expr {$group_start - 1.0}] $x -6.5 vss
 set row_end $x
 
 # Capacitors below the channel, each under the part of the row that uses it

@@ -22,7 +22,7 @@ set output_pull {}
 set load_width 1
 set load_length 100
 set load_segments 8
-set gate_feed {0.5 15}
+set gate_feed {0.5 7.5}
 
 # MIM capacitors: side, and count for the arrays
 set input_cap 60
