@@ -8,10 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout sim test unit signoff clean
+.PHONY: all netlists layout extracted pictures sim test unit signoff clean
 
-all: netlists
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -31,10 +32,24 @@ build/layout/%.gds: layout/%.tcl layout/mark_resistors.py
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "Magic wrote no $*.gds"; exit 1; }
-	$(PYTHON) layout/mark_resistors.py build/layout/$*/$*.gds $@
+	$(KLAYOUT_PYTHON) layout/mark_resistors.py build/layout/$*/$*.gds $@
+
+# Draw the pictures of the drawn cells in doc/
+pictures: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout doc
+
+# Extract the drawn cells, then merge each instance's parallel fingers into one multiplied device
+# Magic gives one device per finger, which makes the chain transient about three times slower
+# with the same result; the merge keeps every capacitor and each schematic instance's own
+# mismatch draw.
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice layout/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlists/$*.spice $@
 
 # Run the chain at one corner and print its figures
-sim: netlists
+sim: netlists layout extracted
 	@echo "Running the chain bench at $(CORNER): a 150 ns transient of the whole receiver, one thread,"
 	@echo "about 1 minute of CPU at tt on the schematic. The figures print when it ends."
 	signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1
@@ -43,7 +58,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration, then show what stays open
-signoff: netlists
+signoff: netlists layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -28,8 +28,8 @@ set gate_feed {0.5 7.5}
 set input_cap 60
 set vbn_decoupling {40 4}
 set vbp_decoupling 50
-set tuning_unit {3 2}
-set trim_cap 3
+set tuning_unit {3 6}
+set trim_cap 5
 
 set bus_space 1.2
 

@@ -8,7 +8,7 @@ xlin rfin vss coil l=6.8n
 
 * Balun LNA with its output tank
 xlna rfin lna_p lna_n vbn vbp vdd vss lna_balun
-xld lna_p lna_n coil l=14.5n
+xld lna_p lna_n coil l=9n
 
 * Bias
 xbias vbn vbp vmix vcmi vbb vdd vss bias_gen

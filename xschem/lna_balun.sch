@@ -74,18 +74,18 @@ C {sg13g2_pr/rhigh.sym} 400 1000 0 0 {name=R4 w=0.5u l=7.5u model=rhigh body=vss
 C {lab_pin.sym} 400 970 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 400 1030 0 0 {name=l40 lab=csg}
 T {CS gate bias from vbn, 23 kohm, settles C_in within the start-up time} 440 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C2[1:0] model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C2[5:0] model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l41 lab=out_p}
 C {lab_pin.sym} 800 1030 0 0 {name=l42 lab=vss}
-T {tuning, 2 units matched to out_n, L_D leaves no room for more} 840 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C3[1:0] model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+T {tuning, 6 units matched to out_n, centre the 9 nH tank on the extracted core} 840 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C3[5:0] model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l43 lab=out_n}
 C {lab_pin.sym} 1200 1030 0 0 {name=l44 lab=vss}
-T {tuning, 2 units matched to out_p} 1240 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=C6 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+T {tuning, 6 units matched to out_p} 1240 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=C6 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 970 0 0 {name=l45 lab=out_p}
 C {lab_pin.sym} 1600 1030 0 0 {name=l46 lab=vss}
-T {14 fF trim, evens the imbalance at tt} 1640 980 0 0 0.15 0.15 {}
+T {40 fF trim, evens the imbalance of the extracted core at tt} 1640 980 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C4 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l47 lab=vbn}
 C {lab_pin.sym} 0 1430 0 0 {name=l48 lab=vss}
