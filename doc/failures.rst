@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the cells were designed, with its cause and the fix that was made.
-Figures come from schematic simulations at the corner named.
+Figures come from schematic simulations at the corner named, unless an entry names the extracted core.
 
 Balun LNA
 ---------
@@ -18,18 +18,54 @@ CG output resistance raises the input resistance
 
 CG and CS output conductances differ
    Source degeneration by the input network halves the CG's output conductance against the CS's, which
-   gave 4 to 5 deg of phase error and would have needed about 10 more CS units to null. A 1.7 kohm rppd
-   from vdd to out_p now supplies 8 units' worth of the CG current and gives out_p the missing
-   conductance. It also lowers the PMOS noise.
+   gave 4 to 5 deg of phase error and would have needed about 10 more CS units to null. The first
+   release put a 1.7 kohm rppd from vdd to out_p to give out_p the missing conductance. The second
+   release removed it and gives the CS 8 units more than the CG instead, which gave 0.19 dB less NF
+   at slow_hot at about the same balance.
 
 PMOS noise above its share
    With 2.8 kohm of degeneration per PMOS unit the PMOS sources made 0.64 of F - 1 and NF was 4.28 dB at
-   tt. The degeneration is now 4.2 kohm per unit, the most that keeps vbp above the replica amplifier's
-   floor at slow_hot.
+   tt. The first release raised the degeneration to 4.2 kohm per unit, the most that kept vbp above
+   the replica amplifier's floor at slow_hot. With the second release's wider units it is 3.4 kohm
+   per unit, because 4.2 kohm broke the PMOS rule with fast devices at 85 C and 1.08 V.
 
 Miller factor of the neutralizing copy
    The gate-off copy of the CS units sees a different Miller factor than the CS Cgd, which left 0.45 dB
-   of imbalance. A 38 fF trim on out_p evens the effective admittance of the two outputs.
+   of imbalance. A trim on out_p evens the effective admittance of the two outputs (38 fF in the
+   first release, 40 fF on the extracted core).
+
+Larger devices detuned both coil tanks
+   Scaling the CG and CS by 1.4 to 1.6 pulled the output tank down to 1.9 to 2.1 GHz and S11 to
+   -7 to -10 dB, and NF stopped improving (4.15 dB at 1.6 against 4.14 at 1.4 at slow_hot), because
+   L_in and L_D were fixed and the input current is bounded by the source. The CG stays at 24 units
+   and the gain is taken in CS current and in C_in.
+
+Higher current density raised NF
+   A unit of one 5 um finger gave 4.58 to 4.93 dB at slow_hot through lower gm/Id. The unit is one
+   10 um finger, which also cuts the extracted core to 180 fingers.
+
+DC spread grew without the vdd resistor on out_p
+   The resistor from vdd to out_p was part of the output's common-mode conductance. Without it the
+   CG margin at slow_cold fell to -0.2 mV at 3 sigma, the PMOS margin with fast devices at 85 C and
+   1.08 V to -102 mV and the replica amplifier margin at slow_hot to -54 mV. Eight replica
+   instances and 3.4 kohm of degeneration per PMOS unit brought every rule back above zero.
+
+A scripted schematic edit deleted R1
+   The edit that removed the vdd resistor also removed the next device line, R1, which gave 1.29 dB
+   of imbalance and 4 deg of phase error. A diff of the netlist against the intended one found it
+   before any commit.
+
+Start-up slowed by the larger C_in
+   The 5.4 pF C_in settles csg through the gate bias resistor, which put start-up at 1.17 us at
+   slow_cold. The resistor was halved to 23 kohm, which gives 0.50 us and leaves NF unchanged.
+
+Output tank detuned by the drawn core
+   Extraction added about 160 fF of wiring on each output, which moved the tank of the 14.5 nH
+   coil from 2.2 GHz on the schematic to 2.0 GHz, left 20.2 dB of LNA gain at 2.44 GHz against
+   23.3 dB at the peak, and turned 3 to 4 deg of phase error into the balance at every corner
+   (5.8 deg at slow_cold). L_D is now 9 nH and six tuning units a side centre the tank at 2.43 to
+   2.45 GHz on the extracted core, where the phase error is under 1.3 deg. The smaller coil has a
+   lower parallel loss resistance, which cost about 0.15 dB of NF at tt.
 
 Bias generator
 --------------
@@ -57,7 +93,45 @@ vcmi amplifier in triode
 
 Replica amplifier out of saturation
    5.3 kohm of degeneration put vbp at 0.11 V at slow_hot, and with mismatch the amplifier's output
-   device left saturation. The degeneration was reduced to 4.2 kohm.
+   device left saturation. The degeneration was reduced to 4.2 kohm in the first release.
+
+DC rules failed under mismatch at the hot low-supply points
+   vbp followed the replica current almost exactly (correlation 0.99 over 30 samples), and that
+   current varied by 5.3 % from sample to sample, a third of it from the reference and the rest
+   from the single 0.13 um mirror instances, each with its own length draw. The degeneration
+   turns that into about 0.5 V of vbp per unit of relative current, so vbp spread by 32 mV. The
+   reference now has four times the area at L = 0.5 um, and a headroom limiter holds the spread of
+   vbp to 6.5 to 8.9 mV.
+
+Resizing the reference alone changed nothing over the corners
+   Five beta-multiplier variants (density, K from 4 to 16, L of 0.13 and 0.5 um) all kept the
+   ratio of the slow_hot to the fast-hot current near 0.63, which comes from the rppd spread and
+   the device corners. The limiter instead takes current back only where headroom runs out.
+
+The first limiter drew current at tt
+   A weak-inversion pair still steers a few percent of its tail current with 100 mV of overdrive
+   to spare, and that current came straight from vbn (15 % at tt). The 8.5 uA threshold sink M33
+   on cd keeps the limiter idle until a pair's output exceeds it.
+
+vbp loop margin fell to 38 deg with the limiter
+   With the limiter engaged, a second path from vbp through vbn and its 9.7 pF of decoupling into
+   the replica drain adds phase near the loop's crossover. R37 and C8 filter the gate of M29 at
+   about 130 kHz, which gives 78.6 deg at slow_hot.
+
+vcmi amplifier out of saturation when hot at 1.32 V
+   The NMOS pair's inputs sat at 0.7 vdd, above vcmi plus a threshold. The amplifier now compares
+   6/7 of bd with 0.6 vdd.
+
+Baseband tail margin lost to the vcmi sense divider
+   The divider takes 1.2 uA from bd and the amplifier settles about 5 mV high, so the replica ran
+   2 % light and vcmi fell 7 mV, which took the baseband tail device margin at slow_hot from 9.3 to
+   2.7 mV. R3 was shortened from 26.5 to 26 um, which gives 10.7 mV.
+
+Start-up fault hidden by the new reference
+   With the larger reference, a start-up device whose drain is wired to su still lets the
+   reference start from leakage within 0.3 us at tt, slow_hot and fast_cold. Only slow devices
+   when cold show it (8.9 us at slow_cold), so the planted fault is caught there and the start-up
+   bench runs at every corner.
 
 Chain
 -----
@@ -68,6 +142,16 @@ Chain bench too slow
    matched devices are now four interdigitated instances each, which rule 4 of the balun asks for,
    and the bias mirrors are single multi-finger devices, which leaves 84. With a 10 ps step limit at
    the default reltol the run takes under 3 minutes and its gain is within 0.06 dB of the slow run.
+
+Drawn core too slow to simulate
+   Magic's extraction gives one device per finger. With the drawn core the tt chain transient took
+   24.8 minutes of CPU against 3 on the schematic, and bias_gen alone holds 319 fingers. The
+   fingers of each schematic instance are now merged into multiplied devices before simulation
+   (``layout/merge_fingers.py``), which keeps every capacitor, and the chain at tt takes about 6
+   minutes. A first merge that summed the fingers into one device with ng fingers moved the tank by
+   150 MHz and the tt gain by 2 dB, because the kit's model scales the junction perimeters of a
+   multi-finger device differently. Merging only equal fingers with m reproduced the per-finger
+   AC response exactly.
 
 Negative margins hidden by compose
    The headroom bench first gathered its margins with ngspice's ``compose``, which reads a list such as
@@ -128,3 +212,48 @@ Mixer loading the LNA
    loss from rf_p - rf_n to the IF is only 1.5 to 1.7 dB. The same sampling loads each LNA output with
    about 0.9 mS (1.1 kohm) while the LO runs, against 0.34 mS with the LO static. The lna bench, which
    holds the LO static, does not see this load, but the chain bench does.
+
+Layout
+------
+
+Every trap below was met while the two cells were drawn with the kit's Magic generators.
+
+cap_cmim clamped to 30 um
+   The generator silently clamps w and l to 30 um. The scripts pass ``wmax 75 lmax 75``. One MIM may
+   not exceed 5625 um2, so the 80 um vbn decoupling is four 40 um units, which LVS sums.
+
+Metal2 column ends near the gate straps
+   At full contact coverage with w = 2 um and l = 0.5 um the generator puts the Metal2 column ends
+   0.15 um from the gate strap stubs (M2.b). The columns are drawn at 90 % coverage.
+
+Small via boxes
+   A via box under 0.2 um gives no cut and no warning, which showed only as LVS opens. Via boxes are
+   at least 0.2 um.
+
+Metal2 and Metal4 minimum area and end caps
+   One-finger gate pads, 1 um columns and unjoined rhigh end pads failed M2.d, and Metal4 that starts
+   exactly at a Via3 failed M4.c1. Small Metal2 patches cover the pads and Metal4 runs 0.15 um past
+   each via.
+
+Short contact columns of narrow devices
+   On a 0.3 um device the contact column is too short for a via end cap. Metal1 and Metal2 are taken
+   outward and the via is put there.
+
+Bounding box of a trimmed device
+   Setting topc or botc to 0 shrinks the generated cell's box on that side, so the instance is
+   re-centred by half the missing height.
+
+Drain and source straps side by side
+   About 0.35 fF of generator Metal1 couples each drain column to its source column. Long drain and
+   source straps side by side pushed the balun's phase error from 0.6 to 7.5 deg. Each column now has
+   its own via stack, gates are contacted on the source side only, and fewer lines leave each row.
+
+Tap strips against 10 um fingers
+   The substrate and well tap strips of bias_gen sat 5.5 um below the row centre, which a single
+   10 um finger reaches, so the eight replica units broke the poly and implant rules and shorted vbn
+   to vss. The strips now sit 6.5 um below the centre.
+
+Extraction with the merged netlist configured
+   ``signoff extract`` on a configuration whose cell already names the merged netlist checks that
+   file instead of extracting. The build extracts through ``layout/extract.toml``, which names only
+   the layouts.
