@@ -141,10 +141,10 @@ read, and the project's benches and separate decks were run at the corners and b
        0.19 V, and under mismatch the PMOS sources and the replica amplifier's output device leave their
        margins (mean less 3 sigma of -45 and -41 mV).
      - serious
-     - None in this release. A temperature-flat LNA current, or degeneration and amplifier sizing at
-       that point, is left to the corner work, and noise has little room for less degeneration.
+     - None in the first release. The second release met these rows with eight replica units,
+       3.4 kohm of degeneration per PMOS unit, a larger reference and a headroom limiter (row 20).
      - rows dc_headroom_hot_low_supply, dc_hot_low_supply_mismatch_pmos and
-       dc_hot_low_supply_mismatch_amp, open in ``signoff/pending``
+       dc_hot_low_supply_mismatch_amp
    * - 14
      - The headroom bench built its list of margins with ngspice's ``compose``, which reads "191 -65.9"
        as a subtraction, so a negative margin could vanish from the least one.
@@ -156,14 +156,104 @@ read, and the project's benches and separate decks were run at the corners and b
      - The baseband tail device was 42 mV out of saturation at slow_hot, and the vcmi amplifier's output
        device leaves saturation hot at the high supply. No row held either.
      - minor
-     - The tail device is now 80u/0.2u, which leaves it 9 mV in saturation at slow_hot. The vcmi
-       amplifier is not changed in this release.
-     - rows dc_tail_device, dc_vcmi_amp, dc_vcmi_amp_hot (open) and vcmi_loop_stability
+     - The tail device is now 80u/0.2u, which leaves it 9 mV in saturation at slow_hot. In the second
+       release the vcmi amplifier compares 6/7 of the replica drain with 0.6 vdd.
+     - rows dc_tail_device, dc_vcmi_amp, dc_vcmi_amp_hot and vcmi_loop_stability
    * - 16
      - The resistor from vdd to out_p adds 0.6 mS of common-mode conductance on one output, so the
        peripheral network is no longer purely differential as the specification describes it.
      - minor
-     - None in this release. Without it the CS needs about 10 more unit fingers to null the phase
-       error, at a cost in current and noise. The departure is recorded for the owner of the
-       specification.
+     - Removed in the second release. Both designs were nulled at tt and simulated on the
+       schematic with the LO static (lna bench, nominal). The design without the resistor has 8
+       more CS units than the CG and 4 fewer PMOS units on out_p, and has 0.19 dB less NF at
+       slow_hot at about the same balance, so it was kept:
+
+       ============  ========  ======  =======  =========  ==========
+       Variant       Corner    NF dB   S11 dB   Imb. dB    Phase deg
+       ============  ========  ======  =======  =========  ==========
+       resistor      tt        3.583   -17.25   0.179      1.18
+       resistor      slow_hot  4.325   -15.71   0.131      0.55
+       none (kept)   tt        3.420   -12.16   0.106      0.42
+       none (kept)   slow_hot  4.131   -12.38   0.176      0.40
+       ============  ========  ======  =======  =========  ==========
+
+       These runs used the first release's reference. The resistor variant had a 1.13 kohm resistor, 12 PMOS units on out_p, 24 CS units and a
+       38 fF trim. The resistor gives the better S11 and a stiffer output common mode.
      - lna bench at every corner (balance and noise rows)
+
+Second release
+--------------
+
+The first release was read device by device, the plan was revised, and a reviewer who had no part in
+it read the revised plan. The cases below are those that the second release had to close. Each is
+covered by a row of ``signoff/rxfe.toml`` or ``signoff/lna.toml`` that now runs on the extracted
+lna_balun and bias_gen at every corner, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - NF without room: 4.455 dB at slow_hot on the schematic against 4.5 dB, 8 of 30 mismatch samples
+       above 4.5 dB, and the drawn core adds wiring capacitance to every node.
+     - serious
+     - One 10 um finger per unit, 24 CG and 32 CS units, C_in of 5.4 pF, no resistor from vdd to
+       out_p, and a reference that gives more current with slow devices. The schematic came to
+       4.00 dB at slow_hot before the core was drawn (worst of 30 samples 4.16 dB), and the extracted
+       core to 4.18 dB (worst of 30 samples 4.36 dB).
+     - rows lna_nf and lna_nf_mismatch at every corner, and lna_nf of ``signoff/lna.toml`` on the
+       drawn balun
+   * - 18
+     - DC rules under mismatch and at the crossings: -6.6 mV at slow_hot, -45 and -42 mV with fast
+       devices at 85 C and 1.08 V, and passives of the other extreme never run.
+     - serious
+     - Eight replica units, a reference of four times the area at L = 0.5 um, a headroom limiter
+       that takes current out of the vbn diode where vbp or the replica PMOS source runs low, and a
+       vcmi amplifier that senses 6/7 of the replica drain. Every crossing was run once (see
+       Crossings below).
+     - the dc rows, including dc_hot_low_supply_mismatch_pmos, dc_hot_low_supply_mismatch_amp and
+       dc_vcmi_amp_hot
+   * - 19
+     - Degeneration lever: inside the DC rules with fast devices hot, more degeneration is worth
+       under 0.1 dB, and vbp near 0.1 V breaks the PMOS and amplifier rules there.
+     - serious
+     - At the second release's sizes, widening the PMOS sources by 25 % cost 0.06 dB of NF at slow_hot
+       for 11 mV of PMOS margin, because their drain capacitance loads the tank, while lowering the
+       degeneration from 4.2 to 3.4 kohm per unit cost 0.12 dB for about 60 mV. The lower
+       degeneration was kept, and the noise budget was carried by gm.
+     - row lna_nf at slow_hot with the dc_hot_low_supply rows met
+   * - 20
+     - Device probes on drawn cells: extraction renumbers devices, so the headroom bench's device
+       probes would void every run on the drawn core.
+     - serious
+     - The headroom rules of the drawn cells take node voltages and each saturation voltage from a
+       one-device copy in the bench, held at the real device's terminal voltages by controlled
+       sources. On the schematic the copies gave exactly the margins of the device probes at
+       slow_hot. Node probes and loop breaks on inner nets keep working, because inner nets keep
+       their schematic names.
+     - headroom, bias_loop and startup on the extracted core at every corner
+   * - 21
+     - The resistor from vdd to out_p (row 16).
+     - minor
+     - Removed, with both variants recorded in row 16.
+     - lna bench at every corner
+   * - 22
+     - ``make sim`` printed nothing for 151 s.
+     - minor
+     - It says what it runs and how long it takes before it starts, and the chain settles for 50 ns
+       instead of 200 ns, which moved cg_db by under 0.001 dB at tt, slow_hot and fast_cold.
+     - ``make sim``
+   * - 23
+     - CI time and tank tuning on the drawn core: one device per finger made the tt chain transient
+       about seven times slower, and the drawn core's wiring detuned the output tank.
+     - serious
+     - The fingers of each schematic instance are merged into multiplied devices before simulation,
+       which keeps every capacitor and each instance's own mismatch draw. The tank is re-centred on
+       the extracted core with a 9 nH coil and six tuning units a side.
+     - CI timed on the drawn core (README), rows conversion_gain, balun_imbalance, balun_phase_error
+       and the balance rows
