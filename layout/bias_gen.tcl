@@ -35,7 +35,7 @@ set transistors {
     {M18  nmos 16   0.5  4  vbp   oa    vss}
     {M19  nmos 10   0.4  2  bd    vcmi  bt}
     {M21  nmos 4    0.5  1  ob    bds   ctail}
-    {M22  nmos 4    0.5  1  vcmi  ref60 ctail}
+    {M22  nmos 4    0.5  1  vcmi  ref50 ctail}
     {M30  nmos 20   0.5  4  pd    ref65 cst}
     {M31  nmos 20   0.5  4  vdd   srep  cst}
     {M10  pmos 10   0.5  5  vbb   vpr   vdd}
@@ -81,8 +81,8 @@ set resistors {
 # Folded rhigh chains: width, segment length, segments, and the nets tapped at chain
 # nodes; LVS joins the segments between taps into the schematic's resistors
 set chains {
-    {0.5 9  20 {0 vss 4 ref20 5 vmix 7 ref35 12 ref60 13 ref65 20 vdd}}
-    {0.5 18 21 {0 bd 3 bds 21 vss}}
+    {0.5 9  20 {0 vss 4 ref20 5 vmix 7 ref35 10 ref50 13 ref65 20 vdd}}
+    {0.5 18 21 {0 bd 6 bds 21 vss}}
     {0.5 18 10 {0 cd 10 cf}}
 }
 
@@ -92,14 +92,14 @@ set capacitors {
     {C1 26 vdd   vbp  pmos}
     {C2 20 vmix  vss  chains}
     {C3 20 ref35 vss  chains}
-    {C4 20 ref60 vss  chains}
+    {C4 20 ref50 vss  chains}
     {C8 40 cf    vss  chains}
     {C5 30 vcmi  vss  nmos}
     {C7 20 nref  vss  nmos}
 }
 
 # Channel buses from the top down; ports first
-set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep tail oa ref20 ref35 ref60 ref65 ctail bd bds bt ob cd cf ctl pd cst}
+set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep tail oa ref20 ref35 ref50 ref65 ctail bd bds bt ob cd cf ctl pd cst}
 set ports {vbn vbp vmix vcmi vbb vdd vss}
 
 set gap 2.0

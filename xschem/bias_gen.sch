@@ -143,7 +143,7 @@ C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 3200 220 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 3200 280 0 0 {name=l92 lab=vbp}
 T {1 pF, vbp pole with the LNA decoupling} 3240 230 0 0 0.15 0.15 {}
-T {divider: ref20 0.2, vmix 0.25, ref35 0.35, ref60 0.6 and ref65 0.65 of vdd} 3600 -60 0 0 0.3 0.3 {}
+T {divider: ref20 0.2, vmix 0.25, ref35 0.35, ref50 0.5 and ref65 0.65 of vdd} 3600 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3600 100 0 0 {name=R10 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 70 0 0 {name=l93 lab=dv1}
 C {lab_pin.sym} 3600 130 0 0 {name=l94 lab=vss}
@@ -173,11 +173,11 @@ C {sg13g2_pr/rhigh.sym} 4560 100 0 0 {name=R18 w=0.5u l=9u model=rhigh body=vss 
 C {lab_pin.sym} 4560 70 0 0 {name=l109 lab=dv9}
 C {lab_pin.sym} 4560 130 0 0 {name=l110 lab=dv8}
 C {sg13g2_pr/rhigh.sym} 4680 100 0 0 {name=R19 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4680 70 0 0 {name=l111 lab=dv10}
+C {lab_pin.sym} 4680 70 0 0 {name=l111 lab=ref50}
 C {lab_pin.sym} 4680 130 0 0 {name=l112 lab=dv9}
 C {sg13g2_pr/rhigh.sym} 3600 300 0 0 {name=R20 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 270 0 0 {name=l113 lab=dv11}
-C {lab_pin.sym} 3600 330 0 0 {name=l114 lab=dv10}
+C {lab_pin.sym} 3600 330 0 0 {name=l114 lab=ref50}
 C {sg13g2_pr/rhigh.sym} 3720 300 0 0 {name=R21 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3720 270 0 0 {name=l115 lab=ref60}
 C {lab_pin.sym} 3720 330 0 0 {name=l116 lab=dv11}
@@ -213,7 +213,7 @@ C {sg13g2_pr/cap_cmim.sym} 3900 600 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 3900 570 0 0 {name=l135 lab=ref35}
 C {lab_pin.sym} 3900 630 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 570 0 0 {name=l137 lab=ref60}
+C {lab_pin.sym} 4200 570 0 0 {name=l137 lab=ref50}
 C {lab_pin.sym} 4200 630 0 0 {name=l138 lab=vss}
 T {vcmi: replica of one pair device, R_L and tail} 5000 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 5000 50 0 0 {name=R3 w=2u l=26u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 5320 380 0 0 {name=l153 lab=ctail}
 C {lab_pin.sym} 5320 350 0 0 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 350 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 320 0 0 {name=l155 lab=vcmi}
-C {lab_pin.sym} 5580 350 0 0 {name=l156 lab=ref60}
+C {lab_pin.sym} 5580 350 0 0 {name=l156 lab=ref50}
 C {lab_pin.sym} 5620 380 0 0 {name=l157 lab=ctail}
 C {lab_pin.sym} 5620 350 0 0 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5300 150 0 0 {name=M23 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -260,15 +260,15 @@ C {sg13g2_pr/cap_cmim.sym} 5900 250 0 0 {name=C5 model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 5900 220 0 0 {name=l167 lab=vcmi}
 C {lab_pin.sym} 5900 280 0 0 {name=l168 lab=vss}
 T {1.4 pF, dominant pole of the vcmi loop} 5940 230 0 0 0.15 0.15 {}
-T {senses 6/7 of bd against ref60, so that the pair's common mode stays a Vth below vcmi} 5300 260 0 0 0.15 0.15 {}
+T {senses 5/7 of bd against ref50, so that the pair's common mode stays well below vcmi with fast devices hot} 5300 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 6300 100 0 0 {name=R30 w=0.5u l=54u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 70 0 0 {name=l200 lab=bd}
-C {lab_pin.sym} 6300 130 0 0 {name=l201 lab=bds}
+C {lab_pin.sym} 6300 130 0 0 {name=l201 lab=bv0}
 C {sg13g2_pr/rhigh.sym} 6420 100 0 0 {name=R31 w=0.5u l=54u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6420 70 0 0 {name=l202 lab=bds}
-C {lab_pin.sym} 6420 130 0 0 {name=l203 lab=bv1}
+C {lab_pin.sym} 6420 70 0 0 {name=l202 lab=bv0}
+C {lab_pin.sym} 6420 130 0 0 {name=l203 lab=bds}
 C {sg13g2_pr/rhigh.sym} 6540 100 0 0 {name=R32 w=0.5u l=54u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6540 70 0 0 {name=l204 lab=bv1}
+C {lab_pin.sym} 6540 70 0 0 {name=l204 lab=bds}
 C {lab_pin.sym} 6540 130 0 0 {name=l205 lab=bv2}
 C {sg13g2_pr/rhigh.sym} 6660 100 0 0 {name=R33 w=0.5u l=54u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6660 70 0 0 {name=l206 lab=bv2}
