@@ -257,3 +257,80 @@ lna_balun and bias_gen at every corner, unless the row says otherwise.
        the extracted core with a 9 nH coil and six tuning units a side.
      - CI timed on the drawn core (README), rows conversion_gain, balun_imbalance, balun_phase_error
        and the balance rows
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest benches were run once, outside CI, on the schematic of the merged LNA and bias
+generator before the core was drawn (lna bench and chain with no mismatch, headroom with 30 samples),
+at eight crossings: fast devices with bcs passives at 85 C and 1.08 V, slow devices with wcs passives
+at -40 C and 1.32 V, slow devices with bcs passives at 85 C and at -40 C (1.08 V), fast devices with
+wcs passives at -40 C (1.32 V) and at 85 C (1.08 V), and typical devices with wcs and with bcs passives.
+No block stopped working and no row was missed. The thinnest figures were:
+
+========================================  ==============================  =================
+Crossing                                  Figure                          Value
+========================================  ==============================  =================
+ss, bcs, 85 C, 1.08 V                     baseband tail device, nominal   0.67 mV
+ss, bcs, 85 C, 1.08 V                     replica amplifier, 3 sigma      11.6 mV
+ff, wcs, 85 C, 1.32 V                     vcmi amplifier, nominal         11.7 mV
+ff, wcs, 85 C, 1.08 V                     LNA PMOS sources, 3 sigma       21.1 mV
+ss, bcs, 85 C, 1.08 V                     lna_nf                          4.006 dB
+ff, wcs, -40 C, 1.32 V                    cmfb_stability                  54.6 deg
+ss, bcs, 85 C, 1.08 V                     conversion gain                 28.04 dB
+========================================  ==============================  =================
+
+Because the DC margins are least with passives of the other extreme, the project adds two corners
+of its own, slow_hot_bcs (ss, bcs, 85 C, 1.08 V) and fast_hot_wcs (ff, wcs, 85 C, 1.08 V), runs
+every row without a corner list there, and holds the DC rules under mismatch there (rows 24 and 25).
+
+Review of the second release's changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two changes of the architecture, the balun without the resistor from vdd to out_p and the bias
+generator with its larger reference, headroom limiter and vcmi sense divider, were reviewed by a
+reviewer who had no part in them and who read the specification, the plan and the schematics, then
+ran the project's benches on the merged schematic. The reviewer found no stuck state, no start-up
+failure and no loop instability in either change, and reported four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The vcmi amplifier's M22 leaves saturation with fast devices and wcs passives at 85 C and
+       1.32 V: 11.7 mV nominal and -17 mV at mean less 3 sigma. Its margin is about vcmi less the
+       sense reference plus a threshold, whatever its width, and wcs passives lower vcmi.
+     - serious
+     - The amplifier now compares 5/7 of the replica drain with 0.5 vdd instead of 6/7 with 0.6 vdd,
+       which gives 105 mV in the worst of 30 samples there, and 37 mV at slow_cold, where its tail
+       device has the least room.
+     - row dc_vcmi_amp_hot, now with 30 samples and the fast_hot_wcs corner
+   * - 25
+     - The baseband tail device M9 leaves saturation under mismatch: mean less 3 sigma of -9.7 mV at
+       slow_hot and -20.7 mV with ss devices and bcs passives at 85 C. No row held the rule under
+       mismatch, and the first release had the same fault.
+     - serious
+     - M9 is 160u/0.2u instead of 80u/0.2u, which gives 17 mV in the worst of 30 samples at slow_hot
+       and costs 0.3 deg of CMFB phase margin at fast_cold (51.6 deg).
+     - row dc_mismatch_tail_device at every corner and crossing corner
+   * - 26
+     - The LNA output common mode sits 17 to 47 mV below 0.35 vdd, because the replica has eight
+       PMOS to eight NMOS units while the core has 52 to 56, and the CG and CS units carry 65 and
+       68 uA against the PMOS units' 72 uA.
+     - minor
+     - None. Every DC rule holds under mismatch at the corners and crossings, and the cost is CG
+       margin, which is least at 47 mV (mean less 3 sigma, slow_hot_bcs is the nearest).
+     - row dc_mismatch_cg
+   * - 27
+     - The output tank of the merged schematic peaked at 2.195 GHz, and its 27 fF of tuning a side
+       could not re-centre it, least of all after extraction.
+     - minor
+     - Done with the drawn core (row 23): a 9 nH coil and six tuning units a side centre it at 2.43
+       to 2.45 GHz on the extracted core.
+     - rows conversion_gain and balun_imbalance

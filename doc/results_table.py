@@ -6,16 +6,17 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
-
-
-def rows_of(config):
-    """Spec rows of a configuration and the files that it includes, in order."""
+def entries_of(config, key):
+    """Entries under key of a configuration and the files that it includes, in order."""
     settings = tomllib.loads(Path(config).read_text())
     found = []
     if "include" in settings:
-        found += rows_of(settings["include"])
-    return found + settings.get("spec", [])
+        found += entries_of(settings["include"], key)
+    return found + settings.get(key, [])
+
+
+def rows_of(config):
+    return entries_of(config, "spec")
 
 
 def margin(row, value):
@@ -51,13 +52,14 @@ def main(argv=None):
         return 1
 
     # Keep the worst value of each row at each corner
+    corners = [corner["name"] for corner in entries_of(args.config, "corner")]
     rows = {row["name"]: row for row in rows_of(args.config)}
     worst = {}
     with values.open() as file:
         for record in csv.DictReader(file):
             row = rows.get(record["row"])
             corner = record["where"].replace(",", " ").split()[0]
-            if row is None or corner not in CORNERS:
+            if row is None or corner not in corners:
                 continue
             value = float(record["value"])
             key = (record["row"], corner)
@@ -65,13 +67,13 @@ def main(argv=None):
                 worst[key] = (value, record["netlist"])
 
     # Print one line a row, in the order of the configuration
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From | Met |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    print("| Row | Limit | Unit | " + " | ".join(corners) + " | From | Met |")
+    print("|---|---|---|" + "---|" * len(corners) + "---|---|")
     for name, row in rows.items():
-        found = {corner: worst[name, corner] for corner in CORNERS if (name, corner) in worst}
-        cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in CORNERS]
+        found = {corner: worst[name, corner] for corner in corners if (name, corner) in worst}
+        cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in corners]
         if not found:
-            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+            cells = ["not run"] + [""] * (len(corners) - 1)
         sources = sorted({source for _, source in found.values()})
         met = "not run" if not found else "yes" if all(margin(row, value) >= 0 for value, _ in found.values()) else "no"
         label = name + " (stretch)" * bool(row.get("stretch")) + conditions(row)
