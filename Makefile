@@ -25,7 +25,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Draw each core cell with Magic, then add the resistor markers it leaves out
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/mark_resistors.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 	@mkdir -p build/layout/$*
 	rm -f build/layout/$*/*.mag build/layout/$*/$*.gds
 	cd build/layout/$* && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
@@ -51,7 +51,7 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice layout
 # Run the chain at one corner and print its figures
 sim: netlists layout extracted
 	@echo "Running the chain bench at $(CORNER): a 150 ns transient of the whole receiver, one thread,"
-	@echo "about 1 minute of CPU at tt on the schematic. The figures print when it ends."
+	@echo "about 5 minutes of CPU at tt with the drawn core. The figures print when it ends."
 	signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1
 
 unit:

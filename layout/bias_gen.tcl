@@ -105,28 +105,7 @@ set ports {vbn vbp vmix vcmi vbb vdd vss}
 set gap 2.0
 set channel_top -17.0
 
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# Place a generated cell centred on x y and return its size
-proc place {device name x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    select cell $name
-    move e [snap [expr {$x - $width / 2.0}]]um
-    move n [snap [expr {$y - $height / 2.0}]]um
-    select clear
-    return [list $width $height]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Drop a Metal4 line from ytop to the bus of net
 proc drop {net x ytop} {

@@ -33,35 +33,10 @@ set trim_cap 5
 
 set bus_space 1.2
 
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [snap [expr {min($x1, $x2)}]]
-    set right [snap [expr {max($x1, $x2)}]]
-    set lower [snap [expr {min($y1, $y2)}]]
-    set upper [snap [expr {max($y1, $y2)}]]
-    box values ${left}um ${lower}um ${right}um ${upper}um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Place a generated cell centred on x y and return its size
-proc place {device name x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    lassign [box values] x1 y1 x2 y2
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    select cell $name
-    move e [snap [expr {$x - $width / 2.0}]]um
-    move n [snap [expr {$y - $height / 2.0}]]um
-    select clear
-    return [list $width $height]
 }
 
 # Run Metal4 from y to the bus of net and drop a via on it
