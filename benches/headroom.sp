@@ -44,8 +44,8 @@ xamp_p xrx.vbp xrx.xbias.ref35 xrx.xbias.tail vdd copy_pmos w=20u l=0.5u ng=4
 * vcmi replica and amplifier
 xvcmi_pair xrx.xbias.bd xrx.vcmi xrx.xbias.bt 0 copy_nmos w=10u l=0.4u ng=2
 xvcmi_tail xrx.xbias.ctail xrx.xbias.nref 0 0 copy_nmos w=10u l=0.5u ng=2
-xvcmi_in xrx.xbias.ob xrx.xbias.bds xrx.xbias.ctail 0 copy_nmos w=4u l=0.5u ng=1
-xvcmi_ref xrx.vcmi xrx.xbias.ref50 xrx.xbias.ctail 0 copy_nmos w=4u l=0.5u ng=1
+xvcmi_in xrx.xbias.ob xrx.xbias.bds xrx.xbias.ctail 0 copy_nmos w=16u l=0.5u ng=4
+xvcmi_ref xrx.vcmi xrx.xbias.ref50 xrx.xbias.ctail 0 copy_nmos w=16u l=0.5u ng=4
 xvcmi_load xrx.xbias.ob xrx.xbias.ob vdd vdd copy_pmos w=8u l=0.5u ng=1
 xvcmi_out xrx.vcmi xrx.xbias.ob vdd vdd copy_pmos w=8u l=0.5u ng=1
 

@@ -34,8 +34,8 @@ set transistors {
     {M17  nmos 16   0.5  4  oa    oa    vss}
     {M18  nmos 16   0.5  4  vbp   oa    vss}
     {M19  nmos 10   0.4  2  bd    vcmi  bt}
-    {M21  nmos 4    0.5  1  ob    bds   ctail}
-    {M22  nmos 4    0.5  1  vcmi  ref50 ctail}
+    {M21  nmos 16   0.5  4  ob    bds   ctail}
+    {M22  nmos 16   0.5  4  vcmi  ref50 ctail}
     {M30  nmos 20   0.5  4  pd    ref65 cst}
     {M31  nmos 20   0.5  4  vdd   srep  cst}
     {M10  pmos 10   0.5  5  vbb   vpr   vdd}
@@ -94,7 +94,7 @@ set capacitors {
     {C3 20 ref35 vss  chains}
     {C4 20 ref50 vss  chains}
     {C8 40 cf    vss  chains}
-    {C5 30 vcmi  vss  nmos}
+    {C5 40 vcmi  vss  nmos}
     {C7 20 nref  vss  nmos}
 }
 

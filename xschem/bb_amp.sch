@@ -77,12 +77,12 @@ C {lab_pin.sym} 1070 -480 0 0 {name=l41 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1030 -450 0 0 {name=l42 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1070 -420 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1070 -450 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M9 l=0.2u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M9 l=0.2u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=l45 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -200 0 0 {name=l46 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 320 -170 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -200 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.8 mA, in saturation under 3 sigma of mismatch at slow_hot} 240 -150 0 0 0.2 0.2 {}
+T {0.8 mA, in saturation under 3 sigma of mismatch at both hot crossings} 240 -150 0 0 0.2 0.2 {}
 T {Common-mode sense and reference} 1350 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 -750 0 0 {name=R5 w=0.5u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -780 0 0 {name=l65 sig_type=std_logic lab=out_p}

@@ -236,12 +236,13 @@ C {lab_pin.sym} 5380 550 0 0 {name=l148 lab=nref}
 C {lab_pin.sym} 5420 580 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 5420 550 0 0 {name=l150 lab=vss}
 T {19 uA tail, density of M1} 5440 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 350 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 350 0 0 {name=M21 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 um, its low Vgs leaves the tail device room with slow devices hot} 5340 400 0 0 0.15 0.15 {}
 C {lab_pin.sym} 5320 320 0 0 {name=l151 lab=ob}
 C {lab_pin.sym} 5280 350 0 0 {name=l152 lab=bds}
 C {lab_pin.sym} 5320 380 0 0 {name=l153 lab=ctail}
 C {lab_pin.sym} 5320 350 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 350 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 350 0 0 {name=M22 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 320 0 0 {name=l155 lab=vcmi}
 C {lab_pin.sym} 5580 350 0 0 {name=l156 lab=ref50}
 C {lab_pin.sym} 5620 380 0 0 {name=l157 lab=ctail}
@@ -256,10 +257,10 @@ C {lab_pin.sym} 5620 180 0 0 {name=l163 lab=vcmi}
 C {lab_pin.sym} 5580 150 0 0 {name=l164 lab=ob}
 C {lab_pin.sym} 5620 120 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 5620 150 0 0 {name=l166 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 5900 250 0 0 {name=C5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5900 250 0 0 {name=C5 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 5900 220 0 0 {name=l167 lab=vcmi}
 C {lab_pin.sym} 5900 280 0 0 {name=l168 lab=vss}
-T {1.4 pF, dominant pole of the vcmi loop} 5940 230 0 0 0.15 0.15 {}
+T {2.4 pF, dominant pole of the vcmi loop with the wider amplifier pair} 5940 230 0 0 0.15 0.15 {}
 T {senses 5/7 of bd against ref50, so that the pair's common mode stays well below vcmi with fast devices hot} 5300 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 6300 100 0 0 {name=R30 w=0.5u l=54u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 70 0 0 {name=l200 lab=bd}
