@@ -308,17 +308,21 @@ failure and no loop instability in either change, and reported four faults.
        sense reference plus a threshold, whatever its width, and wcs passives lower vcmi.
      - serious
      - The amplifier now compares 5/7 of the replica drain with 0.5 vdd instead of 6/7 with 0.6 vdd,
-       which gives 105 mV in the worst of 30 samples there, and 37 mV at slow_cold, where its tail
-       device has the least room.
-     - row dc_vcmi_amp_hot, now with 30 samples and the fast_hot_wcs corner
+       which gives 105 mV in the worst of 30 samples there. The lower reference left the amplifier's
+       tail device 13.5 mV with slow devices and bcs passives hot, so the input pair is 16 um wide
+       for a lower Vgs, and the vcmi loop's capacitor grew from 1.4 to 2.4 pF to keep its phase
+       margin (55.8 deg at fast_cold).
+     - row dc_vcmi_amp_hot, now with 30 samples and the fast_hot_wcs corner, and
+       vcmi_loop_stability
    * - 25
      - The baseband tail device M9 leaves saturation under mismatch: mean less 3 sigma of -9.7 mV at
        slow_hot and -20.7 mV with ss devices and bcs passives at 85 C. No row held the rule under
        mismatch, and the first release had the same fault.
      - serious
-     - M9 is 160u/0.2u instead of 80u/0.2u, which gives 17 mV in the worst of 30 samples at slow_hot
-       and costs 0.3 deg of CMFB phase margin at fast_cold (51.6 deg).
-     - row dc_mismatch_tail_device at every corner and crossing corner
+     - M9 is 240u/0.2u instead of 80u/0.2u. At 160u it still missed by 0.8 mV with slow devices and
+       bcs passives hot; at 240u it keeps 12.7 mV there at mean less 3 sigma. The CMFB phase margin
+       at fast_cold is 52.2 deg.
+     - row dc_mismatch_tail_device at every corner, the two crossing corners included
    * - 26
      - The LNA output common mode sits 17 to 47 mV below 0.35 vdd, because the replica has eight
        PMOS to eight NMOS units while the core has 52 to 56, and the CG and CS units carry 65 and

@@ -119,8 +119,19 @@ vbp loop margin fell to 38 deg with the limiter
    about 130 kHz, which gives 78.6 deg at slow_hot.
 
 vcmi amplifier out of saturation when hot at 1.32 V
-   The NMOS pair's inputs sat at 0.7 vdd, above vcmi plus a threshold. The amplifier now compares
-   6/7 of bd with 0.6 vdd.
+   The NMOS pair's inputs sat at 0.7 vdd, above vcmi plus a threshold. Comparing 6/7 of bd with
+   0.6 vdd fixed bcs passives but still left -17 mV at mean less 3 sigma with fast devices and wcs
+   passives, because the output device's margin is about vcmi less the reference plus a threshold,
+   whatever its width. The amplifier now compares 5/7 of bd with 0.5 vdd. That took its tail
+   device to 13.5 mV with slow devices and bcs passives hot, so the pair was widened from 4 to
+   16 um for a lower Vgs, and the vcmi loop's capacitor from 1.4 to 2.4 pF, because the wider pair
+   had cut its phase margin to 51 deg at fast_cold.
+
+Baseband tail device out of saturation under mismatch
+   The tail device had 10.7 mV at slow_hot and 0.67 mV with slow devices and bcs passives at 85 C,
+   with about 7 mV of sigma, and no row held it under mismatch. It was widened from 80 to 160 um,
+   which still missed by 0.8 mV at that crossing, then to 240 um, which keeps 12.7 mV there at mean
+   less 3 sigma.
 
 Baseband tail margin lost to the vcmi sense divider
    The divider takes 1.2 uA from bd and the amplifier settles about 5 mV high, so the replica ran
