@@ -127,12 +127,6 @@ vcmi amplifier out of saturation when hot at 1.32 V
    16 um for a lower Vgs, and the vcmi loop's capacitor from 1.4 to 2.4 pF, because the wider pair
    had cut its phase margin to 51 deg at fast_cold.
 
-Baseband tail device out of saturation under mismatch
-   The tail device had 10.7 mV at slow_hot and 0.67 mV with slow devices and bcs passives at 85 C,
-   with about 7 mV of sigma, and no row held it under mismatch. It was widened from 80 to 160 um,
-   which still missed by 0.8 mV at that crossing, then to 240 um, which keeps 12.7 mV there at mean
-   less 3 sigma.
-
 Baseband tail margin lost to the vcmi sense divider
    The divider takes 1.2 uA from bd and the amplifier settles about 5 mV high, so the replica ran
    2 % light and vcmi fell 7 mV, which took the baseband tail device margin at slow_hot from 9.3 to
@@ -190,6 +184,12 @@ Tail device out of saturation
    The first tail device (40u/0.3u) carried 0.8 mA at a Vds of 0.18 V at slow_hot, 42 mV below its
    saturation voltage. At 80u/0.2u it keeps 9 mV there and 45 mV at tt. Its larger gm lowers the CMFB
    phase margin at fast_cold from 58 to 51 deg.
+
+Baseband tail device out of saturation under mismatch
+   The tail device had 10.7 mV at slow_hot and 0.67 mV with slow devices and bcs passives at 85 C,
+   with about 7 mV of sigma, and no row held it under mismatch. It was widened from 80 to 160 um,
+   which still missed by 0.8 mV at that crossing, then to 240 um, which keeps 12.7 mV there at mean
+   less 3 sigma.
 
 CMFB input pair in triode
    With PMOS diode loads of 2u/1u the CMFB amplifier's input pair had only 40 to 80 mV of Vds, because

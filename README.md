@@ -32,7 +32,10 @@ because the DC margins are least where the passives are of the other extreme tha
 
 RXFE_TABLE
 
-The drawn balun alone, from `signoff run signoff/lna.toml` in the same CI run:
+The drawn balun alone, from `signoff run signoff/lna.toml` in the same CI run. That configuration lists
+only lna_balun and bias_gen, because signoff judges a row on the schematic while any listed cell in its
+bench has no layout. Its bench, `benches/lna_core.sp`, takes lo_buffer, mixer and bb_amp from their
+schematic netlists as the LNA's load.
 
 LNA_TABLE
 
