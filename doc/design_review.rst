@@ -328,8 +328,9 @@ failure and no loop instability in either change, and reported four faults.
        PMOS to eight NMOS units while the core has 52 to 56, and the CG and CS units carry 65 and
        68 uA against the PMOS units' 72 uA.
      - minor
-     - None. Every DC rule holds under mismatch at the corners and crossings, and the cost is CG
-       margin, which is least at 47 mV (mean less 3 sigma, slow_hot_bcs is the nearest).
+     - None. Every DC rule holds under mismatch at the corners and crossing corners, and the cost is
+       CG margin, which is least at slow_hot_bcs (53.4 mV at mean less 3 sigma in the CI run of the
+       second release).
      - row dc_mismatch_cg
    * - 27
      - The output tank of the merged schematic peaked at 2.195 GHz, and its 27 fF of tuning a side
