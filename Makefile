@@ -38,10 +38,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout doc
 
-# Extract the drawn cells, then merge each instance's parallel fingers into one multiplied device
-# Magic gives one device per finger, which makes the chain transient about three times slower
-# with the same result; the merge keeps every capacitor and each schematic instance's own
-# mismatch draw.
+# Extract the drawn cells, then merge the equal fingers of each instance into one multiplied device
+# Magic gives one device per finger, which made the tt chain transient take 24.8 CPU minutes against
+# about 5 merged. The merge gave the same AC response of the LNA, and it keeps every capacitor and
+# each schematic instance's own mismatch draw.
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice layout/merge_fingers.py

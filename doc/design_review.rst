@@ -205,7 +205,7 @@ lna_balun and bias_gen at every corner, unless the row says otherwise.
      - One 10 um finger per unit, 24 CG and 32 CS units, C_in of 5.4 pF, no resistor from vdd to
        out_p, and a reference that gives more current with slow devices. The schematic came to
        4.00 dB at slow_hot before the core was drawn (worst of 30 samples 4.16 dB), and the extracted
-       core to 4.18 dB (worst of 30 samples 4.36 dB).
+       core to 4.19 dB (worst of 30 samples 4.32 dB) in the CI run of the second release.
      - rows lna_nf and lna_nf_mismatch at every corner, and lna_nf of ``signoff/lna.toml`` on the
        drawn balun
    * - 18
@@ -255,8 +255,8 @@ lna_balun and bias_gen at every corner, unless the row says otherwise.
      - The fingers of each schematic instance are merged into multiplied devices before simulation,
        which keeps every capacitor and each instance's own mismatch draw. The tank is re-centred on
        the extracted core with a 9 nH coil and six tuning units a side.
-     - CI timed on the drawn core (README), rows conversion_gain, balun_imbalance, balun_phase_error
-       and the balance rows
+     - CI timed on the drawn core (710 s on 8 cores, README), rows conversion_gain,
+       balun_imbalance, balun_phase_error and the balance rows
 
 Crossings
 ~~~~~~~~~
@@ -308,7 +308,7 @@ failure and no loop instability in either change, and reported four faults.
        sense reference plus a threshold, whatever its width, and wcs passives lower vcmi.
      - serious
      - The amplifier now compares 5/7 of the replica drain with 0.5 vdd instead of 6/7 with 0.6 vdd,
-       which gives 105 mV in the worst of 30 samples there. The lower reference left the amplifier's
+       which gives 47.9 mV at mean less 3 sigma there in the CI run of the second release. The lower reference left the amplifier's
        tail device 13.5 mV with slow devices and bcs passives hot, so the input pair is 16 um wide
        for a lower Vgs, and the vcmi loop's capacitor grew from 1.4 to 2.4 pF to keep its phase
        margin (55.8 deg at fast_cold).
@@ -320,8 +320,8 @@ failure and no loop instability in either change, and reported four faults.
        mismatch, and the first release had the same fault.
      - serious
      - M9 is 240u/0.2u instead of 80u/0.2u. At 160u it still missed by 0.8 mV with slow devices and
-       bcs passives hot; at 240u it keeps 12.7 mV there at mean less 3 sigma. The CMFB phase margin
-       at fast_cold is 52.2 deg.
+       bcs passives hot; at 240u it keeps 10.0 mV there at mean less 3 sigma in the CI run of the
+       second release. The CMFB phase margin at fast_cold is 52.2 deg.
      - row dc_mismatch_tail_device at every corner, the two crossing corners included
    * - 26
      - The LNA output common mode sits 17 to 47 mV below 0.35 vdd, because the replica has eight

@@ -16,7 +16,17 @@ a replica loop. The chain runs from one supply of 1.08 to 1.32 V with sg13_lv de
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from `signoff run` on both configurations in the CI run of commit f7dca4a
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-20). lna_balun and bias_gen are simulated from
+their extracted layouts (Magic, capacitance only, equal fingers merged), and lo_buffer, mixer and bb_amp
+from their schematics with estimated wire loads. signoff labels a figure "schematic" in its values
+whenever a cell of the bench has no layout, so the From column of the first table says schematic, although
+every row there ran on the extracted core. Each cell is the worst value of its row at that corner. Rows
+with samples are taken over 30 fixed-seed mismatch samples: the balance, offset and `dc_mismatch` rows as
+mean and 3 sigma, the `_mismatch` rows of noise and S11 as the worst sample. A row marked "at" keeps the
+corner's process and passives and runs at the temperature and supply that it names. The tables were made
+from that run's `build/signoff/rxfe/spec/values.csv` and `build/signoff/lna/spec/values.csv` by
+`doc/results_table.py`.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -30,14 +40,56 @@ RESULTS_INTRO
 The first four corners are the specification's. slow_hot_bcs and fast_hot_wcs are the project's own,
 because the DC margins are least where the passives are of the other extreme than the devices.
 
-RXFE_TABLE
+| Row | Limit | Unit | tt | slow_hot | slow_cold | fast_cold | slow_hot_bcs | fast_hot_wcs | From | Met |
+|---|---|---|---|---|---|---|---|---|---|---|
+| chain_typical | at least 16 | dB | 28.72 |  |  |  |  |  | schematic | yes |
+| conversion_gain | at least 16 | dB | 28.72 | 26.84 | 29.08 | 30.99 | 26.31 | 27.16 | schematic | yes |
+| lna_nf | at most 4.5 | dB | 3.579 | 4.188 | 3.375 | 2.958 | 4.171 | 3.973 | schematic | yes |
+| s11 | at most -8 | dB | -18.19 | -16.17 | -14.78 | -17.82 | -19.28 | -17.61 | schematic | yes |
+| balun_imbalance | at most 1 | dB | 0.09448 | 0.1279 | 0.171 | 0.09904 |  |  | schematic | yes |
+| balun_phase_error | at most 6 | deg | 1.403 | 1.839 | 1.568 | 0.8012 |  |  | schematic | yes |
+| bb_offset | -40 to 40 | mV | -13.37 | -11.11 | -15.43 | -16.39 |  |  | schematic | yes |
+| supply_power | at most 24 | mW | 8.255 |  |  |  |  |  | schematic | yes |
+| cmfb_stability | at least 45 | deg | 61.01 | 68.34 | 61.38 | 52.22 | 67.75 | 66.34 | schematic | yes |
+| bias_loop_stability | at least 45 | deg | 81.87 | 79.8 | 83.58 | 80.78 | 74.78 | 80.57 | schematic | yes |
+| bias_startup | at most 2 | us | 0.29 | 0.27 | 0.42 | 0.28 | 0.27 | 0.27 | schematic | yes |
+| model_agreement | at most 1 | dB | not run |  |  |  |  |  | none | not run |
+| cascade_nf (stretch) | at most 8 | dB | 5.703 | 7.046 | 5.379 | 4.743 | 8.099 | 6.436 | schematic | no |
+| iip3 (stretch) | at least -15 | dBm | not run |  |  |  |  |  | none | not run |
+| dc_headroom | at least 0 | mV | 62.11 | 34.08 | 31.81 | 87.44 | 31.26 | 47.11 | schematic | yes |
+| dc_mismatch_cg | at least 0 | mV | 86.51 | 60.91 | 64.79 | 128.5 | 53.42 | 63.23 | schematic | yes |
+| dc_mismatch_cs | at least 0 | mV | 190 | 165.9 | 166.9 | 231.3 | 159 | 168.9 | schematic | yes |
+| dc_mismatch_pmos | at least 0 | mV | 198 | 127.2 | 286.5 | 303.3 | 129.8 | 35.73 | schematic | yes |
+| dc_mismatch_amp | at least 0 | mV | 162.8 | 19.11 | 149.2 | 208.3 | 13.78 | 57.3 | schematic | yes |
+| dc_mismatch_switch | at least 0 | mV | 220.8 | 109.5 | 67.28 | 337 | 109.5 | 210.3 | schematic | yes |
+| dc_mismatch_pair | at least 0 | mV | 429.8 | 358.9 | 414.1 | 506.5 | 350.6 | 344 | schematic | yes |
+| dc_mismatch_tail | at least 0 | mV | 43.3 | 15.46 | 14.23 | 68.33 | 12.21 | 29.12 | schematic | yes |
+| dc_mismatch_cmfb_tail | at least 0 | mV | 326.9 | 236.7 | 200.6 | 417.8 | 222.8 | 315.6 | schematic | yes |
+| dc_tail_device | at least 0 | mV | 76.49 | 36.46 | 73.98 | 118.4 | 30.14 | 43.76 | schematic | yes |
+| dc_mismatch_tail_device | at least 0 | mV | 56.89 | 16.94 | 55.62 | 98.5 | 10.02 | 25.04 | schematic | yes |
+| dc_vcmi_amp | at least 0 | mV | 165.8 | 93.25 | 83.53 | 235.3 | 80.69 | 106.5 | schematic | yes |
+| dc_headroom_hot_low_supply, at 85 C, 1.08 V | at least 0 | mV | 39.24 |  |  | 44.46 |  |  | schematic | yes |
+| dc_hot_low_supply_mismatch_pmos, at 85 C, 1.08 V | at least 0 | mV | 73.62 |  |  | 35.64 |  |  | schematic | yes |
+| dc_hot_low_supply_mismatch_amp, at 85 C, 1.08 V | at least 0 | mV | 31.03 |  |  | 50.32 |  |  | schematic | yes |
+| dc_vcmi_amp_hot, at 85 C, 1.08 and 1.32 V | at least 0 | mV | 109.2 |  |  | 72.34 |  | 47.85 | schematic | yes |
+| vcmi_loop_stability | at least 45 | deg | 61.51 | 68.06 | 61.12 | 55.85 | 71.34 | 64.44 | schematic | yes |
+| lna_nf_mismatch | at most 4.5 | dB | 3.695 | 4.32 | 3.598 | 3.061 |  |  | schematic | yes |
+| s11_mismatch | at most -8 | dB | -16.24 | -14.7 | -12.8 | -17.3 |  |  | schematic | yes |
+| balance_signed_imbalance_240 | -1 to 1 | dB | 0.09454 | 0.1279 | 0.171 | 0.05805 |  |  | schematic | yes |
+| balance_signed_phase_240 | -6 to 6 | deg | -1.403 | -1.839 | -0.8672 | -0.9498 |  |  | schematic | yes |
+| balance_signed_imbalance_244 | -1 to 1 | dB | 0.07308 | 0.1179 | 0.1442 | -0.07403 |  |  | schematic | yes |
+| balance_signed_phase_244 | -6 to 6 | deg | -1.006 | -1.381 | 1.098 | 0.6321 |  |  | schematic | yes |
+| balance_signed_imbalance_248 | -1 to 1 | dB | -0.05744 | 0.111 | 0.1219 | -0.1089 |  |  | schematic | yes |
+| balance_signed_phase_248 | -6 to 6 | deg | -0.6199 | -0.9337 | 1.569 | 0.9074 |  |  | schematic | yes |
 
 The drawn balun alone, from `signoff run signoff/lna.toml` in the same CI run. That configuration lists
 only lna_balun and bias_gen, because signoff judges a row on the schematic while any listed cell in its
 bench has no layout. Its bench, `benches/lna_core.sp`, takes lo_buffer, mixer and bb_amp from their
 schematic netlists as the LNA's load.
 
-LNA_TABLE
+| Row | Limit | Unit | tt | slow_hot | slow_cold | fast_cold | From | Met |
+|---|---|---|---|---|---|---|---|---|
+| lna_nf | at most 4.5 | dB | 3.579 | 4.188 | 3.375 | 2.958 | layout | yes |
 
 The cascade noise figure is an estimate: ngspice has no periodic noise analysis, so `benches/cascade.sp`
 combines `.noise` at each static LO phase with a square-wave conversion gain of 2/pi.
@@ -57,15 +109,15 @@ the built GDS with `layout/picture.py`.
 
 Magic extracts one device per finger. Before simulation, `layout/merge_fingers.py` joins the equal
 fingers of each schematic instance into one device with m, which keeps every extracted capacitor and
-each instance's own mismatch draw. The merged netlist gave the same AC response as the per-finger one,
-and the chain transient runs about three times faster. The build extracts through
+each instance's own mismatch draw. The merged netlist gave the same AC response of the LNA as the
+per-finger one, and the tt chain transient takes about 5 CPU minutes against 24.8. The build extracts through
 `layout/extract.toml`, which names only the two layouts.
 
 ## Using it
 
 You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -78,7 +130,9 @@ PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `sig
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/rxfe.toml BENCH --corner tt --out build/signoff/NAME -j 1` after `make extracted`.
-`.ci/run` installs what it needs, runs `make test` and prints its elapsed time. CI_TIME
+`.ci/run` installs what it needs, runs `make test` and prints its elapsed time. The CI run of this landing took
+710 s on an 8-core machine with the drawn core, 619 s of it in the specification rows of `signoff/rxfe.toml`.
+It was not timed on 2 cores.
 
 ## Cells
 
