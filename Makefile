@@ -40,8 +40,8 @@ pictures: layout
 
 # Extract the drawn cells, then merge the equal fingers of each instance into one multiplied device
 # Magic gives one device per finger, which made the tt chain transient take 24.8 CPU minutes against
-# about 5 merged. The merge gave the same AC response of the LNA, and it keeps every capacitor and
-# each schematic instance's own mismatch draw.
+# about 5 merged. Merging equal fingers with m gave the same AC response of the LNA in a trial, and
+# the merge keeps every capacitor and each schematic instance's own mismatch draw.
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice layout/merge_fingers.py

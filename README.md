@@ -109,8 +109,9 @@ the built GDS with `layout/picture.py`.
 
 Magic extracts one device per finger. Before simulation, `layout/merge_fingers.py` joins the equal
 fingers of each schematic instance into one device with m, which keeps every extracted capacitor and
-each instance's own mismatch draw. The merged netlist gave the same AC response of the LNA as the
-per-finger one, and the tt chain transient takes about 5 CPU minutes against 24.8. The build extracts through
+each instance's own mismatch draw. In a trial at tt, merging equal fingers with m gave the same AC
+response of the LNA as the per-finger netlist. The tt chain transient takes about 5 CPU minutes merged,
+against 24.8 on the per-finger netlist of an earlier drawing. The build extracts through
 `layout/extract.toml`, which names only the two layouts.
 
 ## Using it
@@ -155,6 +156,7 @@ bias_gen from their extracted layouts, and the other three cells from their sche
 |---|---|---|
 | chain | rxfe transient, -50 dBm at 2.46 GHz, LO at 2.44 GHz | cg_db, power_mw, offset_lo_mv |
 | lna | rxfe with the LO static, .ac and .noise over 2.40 to 2.48 GHz | nf_db, s11_db, imbalance_db, phase_error_deg, and the signed errors at 2.40, 2.44 and 2.48 GHz |
+| lna_core | the lna bench for `signoff/lna.toml`, with lo_buffer, mixer and bb_amp from their schematic netlists | the same as lna |
 | offset | rxfe operating point with the LO static | offset_mv |
 | headroom | rxfe operating point with the LO static | headroom_mv, the least margin of the DC rules, and each margin |
 | cmfb_loop | rxfe with the CMFB loop opened at the tail gate (Blackman) | pm_deg |
