@@ -189,7 +189,7 @@ Baseband tail device out of saturation under mismatch
    The tail device had 10.7 mV at slow_hot and 0.67 mV with slow devices and bcs passives at 85 C,
    with about 7 mV of sigma, and no row held it under mismatch. It was widened from 80 to 160 um,
    which still missed by 0.8 mV at that crossing, then to 240 um, which keeps 10.0 mV there at mean
-   less 3 sigma in the CI run of the second release.
+   less 3 sigma on the extracted core in the CI run of the second release.
 
 CMFB input pair in triode
    With PMOS diode loads of 2u/1u the CMFB amplifier's input pair had only 40 to 80 mV of Vds, because
