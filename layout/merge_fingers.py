@@ -97,6 +97,9 @@ def merge(extracted, schematic):
             raise BadNetlist(f"{name}: '{line}' has no {', '.join(missing)}")
         if "m" in values or "ng" in values:
             raise BadNetlist(f"{name}: '{line}' is already more than one finger")
+        unknown = sorted(set(values) - set(FINGER_KEYS) - {"pre_layout"})
+        if unknown:
+            raise BadNetlist(f"{name}: '{line}' has {', '.join(unknown)}, which the merge would drop")
 
         # Put the drain and source in one order, so that a mirrored finger joins its twin
         if drain > source:

@@ -60,6 +60,10 @@ def test_missing_and_garbled_netlists_fail(tmp_path):
     garbled.write_text(EXTRACTED.read_text().replace("w=5u l=0.5u", "w=5x l=0.5u"))
     with pytest.raises(merge_fingers.BadNetlist, match="not a number"):
         merge_fingers.merge(garbled, SCHEMATIC)
+    extra = tmp_path / "extra.spice"
+    extra.write_text(EXTRACTED.read_text().replace("w=5u l=0.5u pre_layout=0", "w=5u l=0.5u nrd=2 pre_layout=0"))
+    with pytest.raises(merge_fingers.BadNetlist, match="nrd, which the merge would drop"):
+        merge_fingers.merge(extra, SCHEMATIC)
     unended = tmp_path / "unended.spice"
     unended.write_text(EXTRACTED.read_text().replace(".ends", ""))
     with pytest.raises(merge_fingers.BadNetlist, match="exactly one"):
