@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout extracted pictures sim test unit signoff clean
+.PHONY: all netlists layout extracted pictures sim test unit signoff datasheet clean
 
 all: netlists layout extracted
 
@@ -65,6 +65,11 @@ signoff: netlists layout extracted
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Plot and tabulate the runs that make signoff left, for doc/datasheet.rst
+RUN_NAME ?= the signoff run at commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff --name "$(RUN_NAME)"
 
 test: unit signoff
 

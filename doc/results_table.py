@@ -28,6 +28,8 @@ def margin(row, value):
 def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
+    if "min" not in row and "max" not in row:
+        return "none"
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
@@ -41,6 +43,42 @@ def conditions(row):
     return f", at {', '.join(parts)}" if parts else ""
 
 
+def worst_values(config, values):
+    """Worst value and netlist of each row at each corner of the configuration."""
+    corners = [corner["name"] for corner in entries_of(config, "corner")]
+    rows = {row["name"]: row for row in rows_of(config)}
+    worst = {}
+    with Path(values).open() as file:
+        for record in csv.DictReader(file):
+            row = rows.get(record["row"])
+            corner = record["where"].replace(",", " ").split()[0]
+            if row is None or corner not in corners:
+                continue
+            value = float(record["value"])
+            key = (record["row"], corner)
+            if key not in worst or margin(row, value) < margin(row, worst[key][0]):
+                worst[key] = (value, record["netlist"])
+    return corners, rows, worst
+
+
+def table(config, values):
+    """Header and one line of cells a row, in the order of the configuration."""
+    corners, rows, worst = worst_values(config, values)
+    lines = []
+    for name, row in rows.items():
+        found = {corner: worst[name, corner] for corner in corners if (name, corner) in worst}
+        cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in corners]
+        if not found:
+            cells = ["not run"] + [""] * (len(corners) - 1)
+        sources = sorted({source for _, source in found.values()})
+        limited = "min" in row or "max" in row
+        met = ("not run" if not found else "no limit" if not limited
+               else "yes" if all(margin(row, value) >= 0 for value, _ in found.values()) else "no")
+        label = name + " (stretch)" * bool(row.get("stretch")) + conditions(row)
+        lines.append((name, [label, limit_text(row), row.get("unit", ""), *cells, ", ".join(sources) or "none", met]))
+    return ["Row", "Limit", "Unit", *corners, "From", "Met"], lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the README's results table from a signoff run's values.csv")
     parser.add_argument("config", nargs="?", default="signoff/rxfe.toml")
@@ -51,34 +89,12 @@ def main(argv=None):
         print(f"results_table: no {values}; run signoff first", file=sys.stderr)
         return 1
 
-    # Keep the worst value of each row at each corner
-    corners = [corner["name"] for corner in entries_of(args.config, "corner")]
-    rows = {row["name"]: row for row in rows_of(args.config)}
-    worst = {}
-    with values.open() as file:
-        for record in csv.DictReader(file):
-            row = rows.get(record["row"])
-            corner = record["where"].replace(",", " ").split()[0]
-            if row is None or corner not in corners:
-                continue
-            value = float(record["value"])
-            key = (record["row"], corner)
-            if key not in worst or margin(row, value) < margin(row, worst[key][0]):
-                worst[key] = (value, record["netlist"])
-
-    # Print one line a row, in the order of the configuration
-    print("| Row | Limit | Unit | " + " | ".join(corners) + " | From | Met |")
-    print("|---|---|---|" + "---|" * len(corners) + "---|---|")
-    for name, row in rows.items():
-        found = {corner: worst[name, corner] for corner in corners if (name, corner) in worst}
-        cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in corners]
-        if not found:
-            cells = ["not run"] + [""] * (len(corners) - 1)
-        sources = sorted({source for _, source in found.values()})
-        met = "not run" if not found else "yes" if all(margin(row, value) >= 0 for value, _ in found.values()) else "no"
-        label = name + " (stretch)" * bool(row.get("stretch")) + conditions(row)
-        print(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-              + f" | {', '.join(sources) or 'none'} | {met} |")
+    # Print one line a row, the worst value at each corner
+    header, lines = table(args.config, values)
+    print("| " + " | ".join(header) + " |")
+    print("|---" * len(header) + "|")
+    for _, cells in lines:
+        print("| " + " | ".join(cells) + " |")
     return 0
 
 

@@ -1,0 +1,5 @@
+* The cells of bench lna
+* lna_balun, extracted by the project
+* lna_balun
+* bias_gen, extracted by the project
+* bias_gen

@@ -181,5 +181,6 @@ planted fault that moves a figure of the model.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the results and main curves of a named signoff run (`make datasheet`).
 - `doc/design_review.rst`: the cases found by review of the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
