@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout extracted pictures sim test unit signoff clean
+.PHONY: all netlists layout extracted pictures sim linearity test unit signoff clean
 
 all: netlists layout extracted
 
@@ -53,6 +53,15 @@ sim: netlists layout extracted
 	@echo "Running the chain bench at $(CORNER): a 150 ns transient of the whole receiver, one thread,"
 	@echo "about 5 minutes of CPU at tt with the drawn core. The figures print when it ends."
 	signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1
+
+# Measure the chain's IIP3 with two tones at tt beside the model's, and record it, failures too
+linearity: netlists layout extracted
+	@echo "Running the two-tone chain at tt: a 250 ns transient of the whole receiver and the model's block runs,"
+	@echo "one thread, about 10 minutes of CPU with the drawn core. doc/linearity.rst is written when it ends."
+	@mkdir -p build
+	@{ signoff sim signoff/rxfe.toml linearity --corner tt --samples 0 --out build/linearity -j 1; \
+	  echo $$? > build/linearity.status; } 2>&1 | tee build/linearity.log
+	$(PYTHON) benches/model_bench.py report --folder build/linearity --status $$(cat build/linearity.status) --target doc/linearity.rst
 
 unit:
 	$(PYTHON) -m pytest -q tests

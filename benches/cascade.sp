@@ -31,18 +31,43 @@ let supply_volts = v(vdd)
 set supply_volts = "$&supply_volts"
 echo "* cascade values" > cascade.txt
 
+* Record the bias and the baseband common mode
+let bias_vbn = v(xrx.vbn)
+let bias_vbp = v(xrx.vbp)
+let bias_vmix = v(xrx.vmix)
+let bias_vcmi = v(xrx.vcmi)
+let bias_vbb = v(xrx.vbb)
+let lna_common = (v(xrx.lna_p) + v(xrx.lna_n)) / 2
+let bb_common = (v(bb_p) + v(bb_n)) / 2
+echo "supply_volts = $&supply_volts" >> cascade.txt
+echo "bias_vbn = $&bias_vbn" >> cascade.txt
+echo "bias_vbp = $&bias_vbp" >> cascade.txt
+echo "bias_vmix = $&bias_vmix" >> cascade.txt
+echo "bias_vcmi = $&bias_vcmi" >> cascade.txt
+echo "bias_vbb = $&bias_vbb" >> cascade.txt
+echo "lna_common = $&lna_common" >> cascade.txt
+echo "bb_common = $&bb_common" >> cascade.txt
+
 * Take the LNA gain and noise with lo_p on
 ac lin 1 2.46g 2.46g
 let lna_out = v(xrx.lna_p) - v(xrx.lna_n)
 let lna_from_source = mag(lna_out / v(src))
 let lna_ratio = mag(lna_out / v(rfin))
-let mixer_ratio = mag((v(xrx.if_p) - v(xrx.if_n)) / lna_out)
+let rfin_from_source = mag(v(rfin) / v(src))
 echo "lna_from_source = $&lna_from_source" >> cascade.txt
 echo "lna_ratio = $&lna_ratio" >> cascade.txt
-echo "mixer_ratio_a = $&mixer_ratio" >> cascade.txt
+echo "rfin_from_source = $&rfin_from_source" >> cascade.txt
 noise v(xrx.lna_p, xrx.lna_n) vrf lin 1 2.46g 2.46g
 let lna_added_psd = onoise_spectrum ^ 2
 echo "lna_added_psd = $&lna_added_psd" >> cascade.txt
+
+* Keep both LNA outputs over the band for the balance
+ac lin 9 2.40g 2.48g
+let lna_p = v(xrx.lna_p)
+let lna_n = v(xrx.lna_n)
+set wr_singlescale
+set wr_vecnames
+wrdata lna_band.txt lna_p lna_n
 
 * Take the baseband noise and gain with lo_p on
 noise v(bb_p, bb_n) vrf lin 1 20meg 20meg
@@ -54,14 +79,17 @@ ac lin 1 20meg 20meg
 let baseband_ratio = mag((v(bb_p) - v(bb_n)) / (v(xrx.if_p) - v(xrx.if_n)))
 echo "baseband_ratio_a = $&baseband_ratio" >> cascade.txt
 
+* Sweep the baseband gain from the mixer output and from the pair's gates
+ac dec 10 1meg 10g
+let baseband = (v(bb_p) - v(bb_n)) / (v(xrx.if_p) - v(xrx.if_n))
+let pair = (v(bb_p) - v(bb_n)) / (v(xrx.xbb.gp) - v(xrx.xbb.gn))
+wrdata baseband_sweep.txt baseband pair
+
 * Repeat with lo_n on
 alter vlo_p dc = 0
 alter vlo_n dc = $supply_volts
 alter vrf ac = 1
 alter iinject ac = 0
-ac lin 1 2.46g 2.46g
-let mixer_ratio = mag((v(xrx.if_p) - v(xrx.if_n)) / (v(xrx.lna_p) - v(xrx.lna_n)))
-echo "mixer_ratio_b = $&mixer_ratio" >> cascade.txt
 noise v(bb_p, bb_n) vrf lin 1 20meg 20meg
 let baseband_psd = onoise_spectrum ^ 2
 echo "baseband_psd_b = $&baseband_psd" >> cascade.txt

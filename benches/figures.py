@@ -184,23 +184,120 @@ def loops(folder):
     return figures
 
 
-def cascade(values, source_ohms):
-    """DSB noise figure of the chain from static-phase .noise and .ac, an estimate."""
+def cascade(values, source_ohms, mixer_factor):
+    """DSB noise figure of the chain from static-phase .noise and .ac, an estimate.
+
+    The mixer factor is the one of the model (mixer_factor below), taken with the LO running, because
+    a static phase times 2 / pi leaves out the IF that the voltage-mode mixer holds on its load.
+    """
     source = 4 * BOLTZMANN * T0 * source_ohms * values["lna_from_source"] ** 2
     if source <= 0:
         raise BadData("the source noise at the LNA output is not positive")
 
-    # Average the two LO phases; the square-wave LO keeps 2 / pi of the fundamental
-    mixer = (values["mixer_ratio_a"] + values["mixer_ratio_b"]) / 2
+    # Average the two LO phases
     baseband = (values["baseband_ratio_a"] + values["baseband_ratio_b"]) / 2
     baseband_noise = (values["baseband_psd_a"] + values["baseband_psd_b"]) / 2
-    gain = 2 / math.pi * mixer * baseband
+    gain = mixer_factor * baseband
     if gain <= 0:
         raise BadData("the conversion gain from the LNA output is not positive")
 
     # Source noise reaches the output from both sidebands
     factor = 1 + values["lna_added_psd"] / source + baseband_noise / (2 * gain ** 2 * source)
     return {"nf_dsb_db": 10 * math.log10(factor), "cg_estimate_db": 20 * math.log10(gain * values["lna_ratio"])}
+
+
+def norton(values, frequency):
+    """Norton equivalent of the LNA output: current per volt at rfin, and the shunt R and C."""
+    current = complex(values["short_circuit_re"], values["short_circuit_im"])
+    admittance = complex(values["admittance_re"], values["admittance_im"])
+    if current == 0:
+        raise BadData("the LNA gives no short-circuit current")
+    if admittance.real <= 0 or admittance.imag <= 0:
+        raise BadData(f"the LNA output admittance {admittance:.4g} S is not a resistor and a capacitor")
+    return {"siemens": abs(current), "ohms": 1 / admittance.real,
+            "farads": admittance.imag / (2 * math.pi * frequency)}
+
+
+def mixer_factor(values, table, f_lo, f_rf):
+    """IF amplitude with the LO running over the LNA-output amplitude that the same drive gives with the LO static."""
+    static = abs(complex(values["static_lna_re"], values["static_lna_im"]))
+    if static == 0:
+        raise BadData("the static LNA output is exactly zero")
+    time = column(table, "time").real
+    running = abs(tone(time, column(table, "if"), f_rf - f_lo))
+    lna_running = abs(tone(time, column(table, "lna"), f_rf))
+    return {"mixer_factor": running / static, "lna_running_over_static": lna_running / static}
+
+
+def two_tone(time, signal, f_one, f_two):
+    """Complex amplitudes of two tones and of their third-order products 2 f_one - f_two and 2 f_two - f_one."""
+    lower, upper = 2 * f_one - f_two, 2 * f_two - f_one
+    if min(f_one, f_two, lower, upper) <= 0 or f_one == f_two:
+        raise BadData(f"tones at {f_one:g} and {f_two:g} Hz have no two positive third-order products")
+    return {"one": tone(time, signal, f_one), "two": tone(time, signal, f_two),
+            "lower": tone(time, signal, lower), "upper": tone(time, signal, upper)}
+
+
+def intercept(drive, output):
+    """Third-order intercept amplitude referred to the drive, from the larger of the two products.
+
+    drive and output are two_tone() results at the input and the output. With a1 x + a3 x^3 and two
+    equal tones of amplitude A, each product is 3/4 a3 A^3 and each tone a1 A, so the intercept
+    amplitude sqrt(4/3 |a1 / a3|) is A sqrt(tone / product).
+    """
+    level = (abs(drive["one"]) + abs(drive["two"])) / 2
+    carried = (abs(output["one"]) + abs(output["two"])) / 2
+    product = max(abs(output["lower"]), abs(output["upper"]))
+    if level <= 0 or carried <= 0:
+        raise BadData("a tone is exactly zero")
+    if product <= 0:
+        raise BadData("the third-order products are exactly zero")
+    return level * math.sqrt(carried / product)
+
+
+def midband_and_pole(frequency, gain):
+    """Largest gain of a sweep, and the frequency above it where the gain falls 3 dB (log interpolation)."""
+    frequency, magnitude = np.asarray(frequency, float), abs(np.asarray(gain))
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise BadData("the sweep does not rise in frequency")
+    peak = int(np.argmax(magnitude))
+    midband = magnitude[peak]
+    below = np.nonzero(magnitude[peak:] < midband / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise BadData("the gain never falls 3 dB below its largest value within the sweep")
+    index = peak + int(below[0])
+    low, high = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    share = (low - np.log(midband / math.sqrt(2))) / (low - high)
+    pole = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    return float(midband), pole
+
+
+def balance(frequency, plus, minus, low, high):
+    """Worst amplitude imbalance (dB) and phase error from 180 degrees over a band."""
+    inside = band_points(np.asarray(frequency, float), low, high)
+    if np.any(np.asarray(minus)[inside] == 0):
+        raise BadData("an LNA output is exactly zero")
+    ratio = np.asarray(plus)[inside] / np.asarray(minus)[inside]
+    return {"imbalance_db": float(np.max(abs(20 * np.log10(abs(ratio))))),
+            "phase_error_deg": float(np.max(abs(np.degrees(np.angle(-ratio)))))}
+
+
+def chain_intercept(table, f_lo, f_one, f_two, source_ohms):
+    """Input IIP3 of the chain in dBm of available power, from a two-tone transient.
+
+    The source amplitude is read from v(src), the open-circuit voltage behind the source resistor, and
+    the output products from v(bb_p) - v(bb_n) at the baseband images of the tones.
+    """
+    time = column(table, "time").real
+    source = two_tone(time, column(table, "src"), f_one, f_two)
+    output = two_tone(time, column(table, "bb_p") - column(table, "bb_n"), f_one - f_lo, f_two - f_lo)
+    amplitude = intercept(source, output)
+    level = (abs(source["one"]) + abs(source["two"])) / 2
+    carried = (abs(output["one"]) + abs(output["two"])) / 2
+    product = max(abs(output["lower"]), abs(output["upper"]))
+    return {"iip3_dbm": 10 * math.log10(amplitude ** 2 / (8 * source_ohms) / 1e-3),
+            "tone_dbm": 10 * math.log10(level ** 2 / (8 * source_ohms) / 1e-3),
+            "im3_dbc": 20 * math.log10(product / carried)}
 
 
 def read_values(path):
@@ -224,7 +321,7 @@ def read_values(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a bench run, from the data that its deck wrote")
-    parser.add_argument("bench", choices=["chain", "lna", "startup", "loop", "cascade"])
+    parser.add_argument("bench", choices=["chain", "lna", "startup", "loop"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
@@ -243,10 +340,8 @@ def main(argv=None):
             run_us = targets.pop("run_us")
             common = sorted(name for name in targets if name.startswith("cm_"))
             figures = {"settle_us": settle(read_table(folder / "startup.txt"), args.vdd, "ref", common, targets, run_us)}
-        elif args.bench == "loop":
-            figures = loops(folder)
         else:
-            figures = cascade(read_values(folder / "cascade.txt"), 50.0)
+            figures = loops(folder)
     except (BadData, KeyError) as error:
         print(f"figures {args.bench}: {error}", file=sys.stderr)
         return 1

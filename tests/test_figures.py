@@ -191,8 +191,8 @@ def test_phase_margin_refuses_positive_feedback_and_a_loop_without_a_crossing():
 def cascade_values(**changes):
     # Source noise at the LNA output of 1e-16 V2/Hz
     values = {"lna_from_source": math.sqrt(1e-16 / (4 * figures.BOLTZMANN * 290 * 50)), "lna_added_psd": 0.0,
-              "baseband_psd_a": 0.0, "baseband_psd_b": 0.0, "mixer_ratio_a": 0.7, "mixer_ratio_b": 0.7,
-              "baseband_ratio_a": 3.5, "baseband_ratio_b": 3.5, "lna_ratio": 10.0}
+              "baseband_psd_a": 0.0, "baseband_psd_b": 0.0, "baseband_ratio_a": 3.5, "baseband_ratio_b": 3.5,
+              "lna_ratio": 10.0}
     return values | changes
 
 
@@ -227,19 +227,18 @@ def test_loops_names_each_margin_by_its_file(tmp_path):
 
 
 def test_cascade_of_a_noiseless_chain_is_the_lna_alone():
-    result = figures.cascade(cascade_values(lna_added_psd=1e-16), 50.0)
+    result = figures.cascade(cascade_values(lna_added_psd=1e-16), 50.0, 0.7)
     assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-9)
-    assert result["cg_estimate_db"] == pytest.approx(20 * math.log10(2 / math.pi * 0.7 * 3.5 * 10), abs=1e-9)
+    assert result["cg_estimate_db"] == pytest.approx(20 * math.log10(0.7 * 3.5 * 10), abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cascade_adds_baseband_noise_over_twice_the_conversion_gain(order):
     psd = [6e-16, 2e-16][::order]
-    values = cascade_values(baseband_psd_a=psd[0], baseband_psd_b=psd[1], mixer_ratio_a=math.pi / 2,
-                            mixer_ratio_b=math.pi / 2, baseband_ratio_a=[0.5, 1.5][::order][0],
+    values = cascade_values(baseband_psd_a=psd[0], baseband_psd_b=psd[1], baseband_ratio_a=[0.5, 1.5][::order][0],
                             baseband_ratio_b=[0.5, 1.5][::order][1])
     # Mean gain 1, mean baseband noise 4e-16, source noise from both sidebands: F = 1 + 4 / 2
-    assert figures.cascade(values, 50.0)["nf_dsb_db"] == pytest.approx(10 * math.log10(3), abs=1e-9)
+    assert figures.cascade(values, 50.0, 1.0)["nf_dsb_db"] == pytest.approx(10 * math.log10(3), abs=1e-9)
 
 
 def test_missing_or_garbled_data_fails(tmp_path):
