@@ -148,7 +148,8 @@ def bench(kind, environment):
         found |= {"chain_cg_db": chain, "gain_error_db": abs(own["cg_db"] - chain),
                   "cascade_cg_db": cascade, "cascade_gain_error_db": abs(cascade - chain)}
     elif kind == "linearity":
-        table = runs.chain("linearity", "the two-tone chain transient (about 10 CPU minutes at tt on the drawn core)")
+        (runs.folder / "made.txt").write_text(f"{datetime.date.today().isoformat()} {revision()}\n")
+        table = runs.chain("linearity", "the two-tone chain transient (about 8 CPU minutes at tt on the drawn core)")
         measured = figures.chain_intercept(table, rxfe_model.F_LO, 2.460e9, 2.465e9, rxfe_model.SOURCE_OHMS)
         found = {"chain_iip3_dbm": measured["iip3_dbm"], "model_iip3_dbm": own["iip3_dbm"],
                  "tone_dbm": measured["tone_dbm"], "im3_dbc": measured["im3_dbc"]} | parts
@@ -172,16 +173,19 @@ def report(folder, status, target, command):
     folder = Path(folder)
     values = folder / "spec" / "linearity" / "tt" / "figures.txt"
     found = figures.read_values(values) if status == 0 and values.is_file() else {}
-    when = datetime.date.today().isoformat()
+    made = folder / "spec" / "linearity" / "tt" / "made.txt"
+    when, _, where = (made.read_text().strip() if made.is_file() else "").partition(" ")
+    when, where = when or "an unrecorded date", where or "from an unrecorded commit"
     lines = ["Linearity", "=========", "",
              "The in-band IIP3 of the chain is measured with two tones of equal power at 2.460 and 2.465 GHz,",
              "whose third-order products fall at 15 and 30 MHz at the baseband output, over a 200 ns window of",
              "whole periods after 50 ns of settling. The figure is in dBm of available power at the matched",
              "50 ohm input, from the larger of the two products. The model's figure comes from the third-order",
-             "products of its block runs at the same corner. The drawn cells are simulated from their extracted",
-             "layouts, and lo_buffer, mixer and bb_amp from their schematics.", "",
+             "products of its block runs at the same corner, referred to the input and added in phase, so it",
+             "takes the worst case of their phases. The drawn cells are simulated from their extracted layouts,",
+             "and lo_buffer, mixer and bb_amp from their schematics.", "",
              f"This page is written by ``{command}`` (``benches/model_bench.py report``). The run below was made",
-             f"on {when} {revision()}, in ``{folder.name}`` under ``build``, at tt.", ""]
+             f"on {when} {where}, in ``{folder.name}`` under ``build``, at tt.", ""]
     if found:
         rows = [("Chain IIP3, two-tone transient", found["chain_iip3_dbm"], "dBm"),
                 ("Model IIP3, from the blocks", found["model_iip3_dbm"], "dBm"),

@@ -418,10 +418,12 @@ def test_report_writes_figures_or_the_failure(tmp_path):
     write_values(folder / "spec" / "linearity" / "tt" / "figures.txt", {
         "chain_iip3_dbm": -14.5, "model_iip3_dbm": -16.2, "tone_dbm": -35.0, "im3_dbc": -41.0,
         "lna_iip3_dbm": -9.0, "mixer_iip3_dbm": -5.6, "baseband_iip3_dbm": -14.8})
+    (folder / "spec" / "linearity" / "tt" / "made.txt").write_text("2026-01-02 at commit abc1234\n")
     target = tmp_path / "linearity.rst"
     assert model_bench.report(folder, 0, target, "make linearity") == 0
     text = target.read_text()
     assert "-14.50" in text and "-16.20" in text and "+1.70 dB" in text
+    assert "on 2026-01-02 at commit abc1234" in text
     (tmp_path / "linearity.log").write_text("signoff sim ...\nmodel bench linearity: ngspice failed\n")
     assert model_bench.report(folder, 1, target, "make linearity") == 1
     text = target.read_text()
