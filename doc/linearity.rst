@@ -1,0 +1,31 @@
+Linearity
+=========
+
+The in-band IIP3 of the chain is measured with two tones of equal power at 2.460 and 2.465 GHz,
+whose third-order products fall at 15 and 30 MHz at the baseband output, over a 200 ns window of
+whole periods after 50 ns of settling. The figure is in dBm of available power at the matched
+50 ohm input, from the larger of the two products. The model's figure comes from the third-order
+products of its block runs at the same corner, referred to the input and added in phase, so it
+takes the worst case of their phases. The drawn cells are simulated from their extracted layouts,
+and lo_buffer, mixer and bb_amp from their schematics.
+
+This page is written by ``make linearity`` (``benches/model_bench.py report``). The run below was made
+on 2026-12-20 at commit 613161f, in ``linearity`` under ``build``, at tt.
+
+Results
+-------
+
+================================================ ======== =====
+Figure                                           Value    Unit
+================================================ ======== =====
+Chain IIP3, two-tone transient                   -14.75   dBm
+Model IIP3, from the blocks                      -16.12   dBm
+Tone power at the input, each                    -35.01   dBm
+Larger third-order product                       -40.51   dBc
+LNA IIP3, model block                            -8.64    dBm
+Mixer IIP3 referred to the input, model block    -5.60    dBm
+Baseband IIP3 referred to the input, model block -14.77   dBm
+================================================ ======== =====
+
+The measured IIP3 is -14.75 dBm against the model's -16.12 dBm,
+a difference of +1.36 dB.
