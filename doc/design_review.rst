@@ -339,3 +339,67 @@ failure and no loop instability in either change, and reported four faults.
      - Done with the drawn core (row 23): a 9 nH coil and six tuning units a side centre it at 2.43
        to 2.45 GHz on the extracted core.
      - rows conversion_gain and balun_imbalance
+
+Third release
+-------------
+
+The third release adds the Python model and its benches, the noise-measure tool and the datasheet.
+The review of the revised plan left five cases for it. Each is covered by the run or test named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The cascade bench's static-phase gain estimate was 4 dB below the chain transient at slow_hot,
+       because the voltage-mode mixer holds its IF on the baseband input capacitance, which a 2/pi
+       square-wave factor ignores. A model built on the same factor would miss model_agreement.
+     - minor
+     - The mixer block is driven by the LNA's own differential Norton equivalent, and its factor is the
+       IF with the LO running over the LNA output that the same drive gives with the LO static. The
+       model and the cascade estimate both use it. Before the release, on the extracted core, the model
+       was 0.27 dB from the chain at tt and 0.18 dB at slow_hot, and the cascade estimate 0.26 and
+       0.18 dB (``signoff sim`` runs of the model bench).
+     - rows model_agreement and cascade_agreement at every corner
+   * - 29
+     - The noise-measure deck holds the core without L_in, so the CG current would return through the
+       rfin port's 50 ohm. Placed that way on the extracted core at tt, the CG carried 0.899 mA against
+       1.563 mA, the output common mode rose from 0.381 to 0.605 V, and M_min read 0.872 against 0.837.
+     - serious
+     - Each DC path of the ports is a copy of its coil behind 1 H, open at 2.4 GHz, and each port sits
+       behind 1 F. The run fails when the CG current, the CS current or the output common mode is more
+       than 1 % from the core with its coils. The worst difference is 0.21 % (fast_cold).
+     - ``noise_measure`` bench of ``signoff/lna.toml`` at every corner, and the
+       ``test_operating_point_*`` tests of ``tests/test_noise_measure.py``
+   * - 30
+     - Every circuit fault was aimed at the short benches, so none moved a figure of the model.
+     - minor
+     - The planted fault ``baseband_coupling_slip`` enters the baseband input coupling capacitors at
+       5 um a side instead of 50 um, which takes the model's conversion gain from 28.5 to 12.8 dB at
+       tt. A baseband load drawn at a tenth of its length was tried first and is not enough: the CMFB
+       raises the tail current and the model still gives 19.5 dB.
+     - row model_conversion_gain, named in the fault's ``fails``
+   * - 31
+     - The three-port example of section 3.4 of the reference dissertation does not give its printed
+       eigenvalue from its rounded Y and Cy (0.601 against 0.566). Only its printed characteristic
+       matrix does.
+     - minor
+     - The printed matrix is tested against its printed eigenvalues to one unit of the last digit. The
+       rounded Y and Cy are tested with a tolerance of 0.107, the worst case of half a unit in the
+       fourth decimal of every printed entry.
+     - ``test_printed_characteristic_matrix_gives_the_printed_eigenvalues`` and
+       ``test_rounded_y_and_cy_give_the_printed_measure_within_their_rounding``
+   * - 32
+     - Table 2.1 of the same dissertation is not self-consistent: its gm and capacitances give an f_T of
+       332 GHz, not 315, and an f_max of 479 GHz without gds, not 378.
+     - minor
+     - The single-transistor test derives omega_T and U from gm, the capacitances and Rg with gds = 0,
+       and checks the tool against the closed form of the minimum noise measure at 2.44, 20, 140 and
+       300 GHz.
+     - ``test_table_21_does_not_give_its_own_ft_and_fmax`` and
+       ``test_single_transistor_matches_the_closed_form``

@@ -268,3 +268,33 @@ Extraction with the merged netlist configured
    ``signoff extract`` on a configuration whose cell already names the merged netlist checks that
    file instead of extracting. The build extracts through ``layout/extract.toml``, which names only
    the layouts.
+
+Model
+-----
+
+Baseband load fault too weak for the gain row
+   Baseband loads drawn at a tenth of their length only took the model's conversion gain from 28.5 to
+   19.5 dB at tt, because the CMFB raised the tail current to about 2.6 mA and held the outputs.
+   Mixer coupling capacitors at a tenth of their side gave 23.2 dB. The planted fault enters the
+   baseband input coupling capacitors at 5 um a side, which gives 12.8 dB.
+
+Ideal bias in the LNA block run
+   Ideal sources for vbn and vbp at the same operating point raised the LNA gain by 0.33 dB at tt. The
+   LNA block run keeps the extracted bias_gen. In the mixer block run, ideal vmix, vcmi and vbb moved
+   the mixer factor by under 0.001 dB and made the run seven times faster, so they stay there.
+
+No DC level at the mixer block's input
+   Driven by the LNA's Norton equivalent, the mixer block had no DC path at the LNA outputs, and its
+   operating point fell back to a transient. Each output now has 1 Mohm to the LNA's common mode.
+
+Baseband sweep too short under the fault
+   With the coupling fault in, the baseband pole moved to 1.36 GHz, above the end of a sweep to 1 GHz,
+   and the run failed instead of reporting the low gain. The sweep now runs to 10 GHz.
+
+Offset from the wrong gain
+   The model took the pair's gain from the IF nodes, which includes the coupling divider, so the
+   coupling fault halved the offset. It now uses the gain from the pair's gates.
+
+Tone level set by the time step
+   In the LNA's two-tone run a 20 ps step limit lowered the tones by 0.7 dB against 10 ps, and 5 ps
+   moved them by only 0.1 dB. The run uses 10 ps, as the chain does.

@@ -13,6 +13,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 import figures  # noqa: E402
 import model_bench  # noqa: E402
 import rxfe_model  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 F_LO, F_RF = 2.44e9, 2.46e9
@@ -257,19 +258,6 @@ def test_chain_intercept_refuses_a_window_of_part_periods():
 
 # Block runs read back
 
-def write_table(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.array(data).T]
-    path.write_text("\n".join(rows) + "\n")
-
 
 def write_values(path, values):
     path.write_text("* values\n" + "".join(f"{name} = {value!r}\n" for name, value in values.items()))
@@ -290,13 +278,13 @@ def write_runs(folder):
 
     frequency = np.linspace(2.40e9, 2.48e9, 9)
     minus = 0.05 * np.exp(0.3j) * np.ones(9)
-    write_table(folder / "lna_band.txt", {"frequency": frequency, "lna_p": -minus * 10 ** (0.2 / 20),
+    write_wrdata(folder / "lna_band.txt", {"frequency": frequency, "lna_p": -minus * 10 ** (0.2 / 20),
                                            "lna_n": minus})
 
     sweep = np.logspace(6, 9, 61)
-    write_table(folder / "baseband_sweep.txt", {"frequency": sweep, "baseband": 3.0 / (1 + 1j * sweep / 180e6),
+    write_wrdata(folder / "baseband_sweep.txt", {"frequency": sweep, "baseband": 3.0 / (1 + 1j * sweep / 180e6),
                                                  "pair": 3.2 / (1 + 1j * sweep / 180e6)})
-    write_table(folder / "mixer_baseband.txt", {"frequency": np.array([10e6, 20e6, 30e6, 40e6]),
+    write_wrdata(folder / "mixer_baseband.txt", {"frequency": np.array([10e6, 20e6, 30e6, 40e6]),
                                                  "baseband": np.full(4, 3.0 + 0j)})
 
     # Mixer output: tones of 0.68 x 0.05, and products that the baseband carries on with its own
@@ -305,14 +293,14 @@ def write_runs(folder):
     at_if = cosine(time, tone, 20e6) + cosine(time, tone, 30e6)
     at_if += cosine(time, KNOWN["mixer_product"], 10e6, 1.0) + cosine(time, KNOWN["mixer_product"], 40e6, 2.0)
     own = cosine(time, KNOWN["baseband_product"], 10e6, -0.5) + cosine(time, KNOWN["baseband_product"], 40e6, 0.7)
-    write_table(folder / "mixer_tran.txt", {"time": time, "lna": cosine(time, 0.04, F_RF), "if": at_if,
+    write_wrdata(folder / "mixer_tran.txt", {"time": time, "lna": cosine(time, 0.04, F_RF), "if": at_if,
                                              "bb": 3.0 * at_if + own})
 
     # LNA: two tones of 10 mV at rfin, 120 mV out, products of 1 mV
     time = window(50e-9)
     rfin = cosine(time, KNOWN["rfin"], 2.46e9) + cosine(time, KNOWN["rfin"], 2.48e9)
     lna = KNOWN["lna_gain"] * rfin + cosine(time, KNOWN["lna_product"], 2.44e9) + cosine(time, 0.5 * KNOWN["lna_product"], 2.50e9)
-    write_table(folder / "lna_tones.txt", {"time": time, "rfin": rfin, "lna": lna})
+    write_wrdata(folder / "lna_tones.txt", {"time": time, "rfin": rfin, "lna": lna})
 
 
 def test_block_runs_give_the_known_parameters(tmp_path):

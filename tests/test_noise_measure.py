@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import noise_measure as nm  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 KT0 = nm.BOLTZMANN * nm.T0
@@ -56,20 +57,6 @@ def diagonal_network(measures, seed=3):
     mixing = np.random.default_rng(seed).normal(size=(len(measures),) * 2) + 1j * np.eye(len(measures))
     return mixing.conj().T @ y @ mixing, mixing.conj().T @ cy @ mixing
 
-
-def write_wrdata(path, columns):
-    """A file as ngspice's wrdata writes it with wr_vecnames: complex columns as two of the same name."""
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = [" ".join(f"{value: .8e}" for value in row) for row in np.array(data).T]
-    path.write_text(" " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
 def transistor_sp_output(path, values):
