@@ -88,8 +88,11 @@ let margin_pair_mv[6] = 1000 * (@n.xrx.xbb.xm7.nsg13_lv_nmos[vds] - @n.xrx.xbb.x
 let margin_pair_mv[7] = 1000 * (@n.xrx.xbb.xm8.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm8.nsg13_lv_nmos[vdss])
 let margin_pair_mv = vecmin(margin_pair_mv)
 
-* Baseband pair tail at 150 mV
-let margin_tail_mv = 1000 * (v(xrx.xbb.tail) - 0.15)
+* Baseband pair tails at 150 mV
+let margin_tail_mv = vector(2)
+let margin_tail_mv[0] = 1000 * (v(xrx.xbb.tail_p) - 0.15)
+let margin_tail_mv[1] = 1000 * (v(xrx.xbb.tail_n) - 0.15)
+let margin_tail_mv = vecmin(margin_tail_mv)
 
 * CMFB amplifier tail at 100 mV
 let margin_cmfb_tail_mv = 1000 * (v(xrx.xbb.ct) - 0.1)
@@ -108,8 +111,11 @@ let headroom_mv = vecmin(headroom_mv)
 
 * Devices that the rules above leave out
 
-* Baseband tail device in saturation
-let margin_tail_device_mv = 1000 * (@n.xrx.xbb.xm9.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm9.nsg13_lv_nmos[vdss])
+* Baseband tail devices in saturation
+let margin_tail_device_mv = vector(2)
+let margin_tail_device_mv[0] = 1000 * (@n.xrx.xbb.xm9.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm9.nsg13_lv_nmos[vdss])
+let margin_tail_device_mv[1] = 1000 * (@n.xrx.xbb.xm10.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm10.nsg13_lv_nmos[vdss])
+let margin_tail_device_mv = vecmin(margin_tail_device_mv)
 
 * vcmi replica and amplifier devices in saturation
 let margin_vcmi_amp_mv = vector(6)

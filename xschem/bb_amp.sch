@@ -39,50 +39,60 @@ C {lab_pin.sym} 650 -720 0 0 {name=l12 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -450 0 0 {name=M1 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -480 0 0 {name=l13 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} -420 -450 0 0 {name=l14 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -380 -420 0 0 {name=l15 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -380 -420 0 0 {name=l15 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} -380 -450 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {one of four a side, 91 uA, gm/Id 11} -460 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -450 0 0 {name=M2 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -480 0 0 {name=l17 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} -220 -450 0 0 {name=l18 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -180 -420 0 0 {name=l19 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -180 -420 0 0 {name=l19 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} -180 -450 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=M3 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 0 {name=l21 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} -20 -450 0 0 {name=l22 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 20 -420 0 0 {name=l23 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -420 0 0 {name=l23 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 20 -450 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -450 0 0 {name=M4 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -480 0 0 {name=l25 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 180 -450 0 0 {name=l26 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 220 -420 0 0 {name=l27 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 -420 0 0 {name=l27 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 220 -450 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 -450 0 0 {name=M5 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -480 0 0 {name=l29 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 430 -450 0 0 {name=l30 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 470 -420 0 0 {name=l31 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 470 -420 0 0 {name=l31 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 470 -450 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -450 0 0 {name=M6 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 670 -480 0 0 {name=l33 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 630 -450 0 0 {name=l34 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 670 -420 0 0 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 670 -420 0 0 {name=l35 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 670 -450 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 -450 0 0 {name=M7 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 -480 0 0 {name=l37 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 830 -450 0 0 {name=l38 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 870 -420 0 0 {name=l39 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 870 -420 0 0 {name=l39 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 870 -450 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -450 0 0 {name=M8 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -480 0 0 {name=l41 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1030 -450 0 0 {name=l42 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1070 -420 0 0 {name=l43 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1070 -420 0 0 {name=l43 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1070 -450 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M9 l=0.2u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l45 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M9 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l45 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} 280 -200 0 0 {name=l46 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 320 -170 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -200 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.8 mA, in saturation under 3 sigma of mismatch at both hot crossings} 240 -150 0 0 0.2 0.2 {}
+T {0.4 mA a side, in saturation under 3 sigma of mismatch at both hot crossings} 240 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -200 0 0 {name=M10 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 -230 0 0 {name=l49 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 730 -200 0 0 {name=l50 sig_type=std_logic lab=ctl}
+C {lab_pin.sym} 770 -170 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 770 -200 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {same as M9} 690 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 550 -300 0 0 {name=R9 w=4u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 550 -330 0 0 {name=l53 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 550 -270 0 0 {name=l54 sig_type=std_logic lab=tail_n}
+T {445 ohm, gm Rs 0.8 a side for IIP3, no DC} 580 -310 0 0 0.2 0.2 {}
 T {Common-mode sense and reference} 1350 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 -750 0 0 {name=R5 w=0.5u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -780 0 0 {name=l65 sig_type=std_logic lab=out_p}
@@ -168,8 +178,11 @@ C {sg13g2_pr/cap_cpara.sym} -750 720 0 0 {name=C11 model=cparasitic C=10f spicep
 C {lab_pin.sym} -750 690 0 0 {name=l117 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -750 750 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -600 720 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 690 0 0 {name=l119 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -600 690 0 0 {name=l119 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} -600 750 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 150 720 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 150 690 0 0 {name=l129 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 150 750 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -450 720 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -450 690 0 0 {name=l121 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} -450 750 0 0 {name=l122 sig_type=std_logic lab=vss}
