@@ -21,6 +21,9 @@ xrx rfin lo_in_p lo_in_n bb_p bb_n vdd 0 rxfe
 * Test current into the mixer output, off until the baseband gain is taken
 iinject xrx.if_n xrx.if_p dc 0 ac 0
 
+* Test current into one baseband tail node, off until the offset's transimpedance is taken
+itail 0 xrx.xbb.tail_p dc 0 ac 0
+
 * ADC input load
 cadc_p bb_p 0 1p
 cadc_n bb_n 0 1p
@@ -47,6 +50,17 @@ echo "bias_vcmi = $&bias_vcmi" >> cascade.txt
 echo "bias_vbb = $&bias_vbb" >> cascade.txt
 echo "lna_common = $&lna_common" >> cascade.txt
 echo "bb_common = $&bb_common" >> cascade.txt
+
+* Record the gm/Id of a baseband pair device and of a tail device
+let pair_gm = @n.xrx.xbb.xm1.nsg13_lv_nmos[gm]
+let pair_current = @n.xrx.xbb.xm1.nsg13_lv_nmos[ids]
+let pair_gm_over_id = pair_gm / pair_current
+let tail_gm = @n.xrx.xbb.xm9.nsg13_lv_nmos[gm]
+let tail_current = @n.xrx.xbb.xm9.nsg13_lv_nmos[ids]
+let tail_gm_over_id = tail_gm / tail_current
+echo "pair_gm_over_id = $&pair_gm_over_id" >> cascade.txt
+echo "tail_current = $&tail_current" >> cascade.txt
+echo "tail_gm_over_id = $&tail_gm_over_id" >> cascade.txt
 
 * Take the LNA gain and noise with lo_p on
 ac lin 1 2.46g 2.46g
@@ -98,4 +112,12 @@ alter iinject ac = 1
 ac lin 1 20meg 20meg
 let baseband_ratio = mag((v(bb_p) - v(bb_n)) / (v(xrx.if_p) - v(xrx.if_n)))
 echo "baseband_ratio_b = $&baseband_ratio" >> cascade.txt
+
+* Take the transimpedance from a tail node to the output, for the offset of the tail devices
+alter vrf ac = 0
+alter iinject ac = 0
+alter itail ac = 1
+ac lin 1 1meg 1meg
+let tail_ohms = mag(v(bb_p) - v(bb_n))
+echo "tail_ohms = $&tail_ohms" >> cascade.txt
 .endc

@@ -321,7 +321,8 @@ failure and no loop instability in either change, and reported four faults.
      - serious
      - M9 is 240u/0.2u instead of 80u/0.2u. At 160u it still missed by 0.8 mV with slow devices and
        bcs passives hot; at 240u it keeps 10.0 mV there at mean less 3 sigma in the CI run of the
-       second release. The CMFB phase margin at fast_cold is 52.2 deg.
+       second release. The CMFB phase margin at fast_cold is 52.2 deg. The third release splits it
+       into two 120u/0.2u devices, one a side (row 33).
      - row dc_mismatch_tail_device at every corner, the two crossing corners included
    * - 26
      - The LNA output common mode sits 17 to 47 mV below 0.35 vdd, because the replica has eight
@@ -403,3 +404,35 @@ The review of the revised plan left five cases for it. Each is covered by the ru
        300 GHz.
      - ``test_table_21_does_not_give_its_own_ft_and_fmax`` and
        ``test_single_transistor_matches_the_closed_form``
+
+Review of the third release's change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The baseband amplifier's shared tail was split into two 120u/0.2u devices, one under each side of the
+pair, with 445 ohm of rppd between the two sources, to bring the in-band IIP3 to its stretch limit
+(see ``doc/failures.rst``). A reviewer who had no part in the change read the specification, the plan,
+the change and its runs, then ran headroom at fast_hot_wcs and offset at slow_cold with 30 samples each,
+and one operating-point deck of its own. No row failed. The reviewer found no stuck state, no loop
+change and no DC fault, and reported one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The model's offset left out the two tail devices, whose current mismatch now reaches the outputs
+       through the degeneration. It gave 3.41 mV of sigma at fast_cold against 6.91 mV from 30 samples
+       of the offset bench (6.44 mV at slow_cold). Each tail device at gm/Id 19 gives about 1.8 % of
+       current sigma.
+     - minor
+     - The cascade deck records the pair's and a tail device's gm/Id, the tail current and the
+       transimpedance from a tail node to the output, and the model adds each tail device's current
+       mismatch through it. The pair's current-factor term now follows the degenerated gain. The model
+       gives 5.85 mV at fast_cold (``signoff sim`` run of model_blocks).
+     - ``test_offset_of_two_tail_devices_adds_their_current_through_the_transimpedance``, and the
+       model's ``offset_sigma_mv`` beside bb_offset in the datasheet

@@ -191,6 +191,15 @@ Baseband tail device out of saturation under mismatch
    which still missed by 0.8 mV at that crossing, then to 240 um, which keeps 10.0 mV there at mean
    less 3 sigma on the extracted core in the CI run of the second release.
 
+In-band IIP3 below the stretch limit
+   The model's in-band IIP3 was -16.1 dBm at tt and -17.9 dBm at slow_cold against at least -15 dBm,
+   and the baseband pair set most of it (-14.8 to -16.1 dBm referred to the input). The shared tail is
+   now split into two 120 um devices, one under each side of the pair, with 445 ohm of rppd between
+   the two sources, which carries no DC. The model then gives -10.0 to -13.8 dBm over the six corners
+   at about 5 dB less baseband gain (chain 22.06 dB at slow_hot_bcs), and the offset at fast_cold rose
+   from 16.4 to 21.8 mV at 3 sigma, because the two tail devices now mismatch. This was the first
+   attempt, and it met the row at every corner.
+
 CMFB input pair in triode
    With PMOS diode loads of 2u/1u the CMFB amplifier's input pair had only 40 to 80 mV of Vds, because
    the diodes needed 0.69 to 0.76 V of Vsg. Wider 8u/0.5u diodes gave it 0.23 to 0.33 V.

@@ -10,7 +10,7 @@ takes the worst case of their phases. The drawn cells are simulated from their e
 and lo_buffer, mixer and bb_amp from their schematics.
 
 This page is written by ``make linearity`` (``benches/model_bench.py report``). The run below was made
-on 2026-12-20 at commit 613161f, in ``linearity`` under ``build``, at tt.
+on 2026-12-20 at commit 62d3146 with uncommitted changes, in ``linearity`` under ``build``, at tt.
 
 Results
 -------
@@ -18,14 +18,14 @@ Results
 ================================================ ======== =====
 Figure                                           Value    Unit
 ================================================ ======== =====
-Chain IIP3, two-tone transient                   -14.75   dBm
-Model IIP3, from the blocks                      -16.12   dBm
+Chain IIP3, two-tone transient                   -9.23    dBm
+Model IIP3, from the blocks                      -10.80   dBm
 Tone power at the input, each                    -35.01   dBm
-Larger third-order product                       -40.51   dBc
-LNA IIP3, model block                            -8.64    dBm
-Mixer IIP3 referred to the input, model block    -5.60    dBm
-Baseband IIP3 referred to the input, model block -14.77   dBm
+Larger third-order product                       -51.56   dBc
+LNA IIP3, model block                            -4.52    dBm
+Mixer IIP3 referred to the input, model block    -4.94    dBm
+Baseband IIP3 referred to the input, model block -7.84    dBm
 ================================================ ======== =====
 
-The measured IIP3 is -14.75 dBm against the model's -16.12 dBm,
-a difference of +1.36 dB.
+The measured IIP3 is -9.23 dBm against the model's -10.80 dBm,
+a difference of +1.58 dB.

@@ -75,7 +75,12 @@ class Blocks:
     loads: tuple
     mixer_iip3: float
     baseband_iip3: float
+    pair_gm_over_id: float
     lna_iip3: float = None
+    tails: tuple = ()
+    tail_ohms: float = 0.0
+    tail_current: float = 0.0
+    tail_gm_over_id: float = 0.0
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -83,11 +88,13 @@ class Blocks:
             if isinstance(value, float) and not math.isfinite(value):
                 raise BadData(f"block parameter {field.name} is {value}")
         for name in ("lna_gain", "rfin_from_source", "lna_from_source", "mixer_factor", "baseband_midband",
-                     "baseband_pole_hz", "pair_gain", "lna_iip3", "mixer_iip3", "baseband_iip3"):
+                     "baseband_pole_hz", "pair_gain", "lna_iip3", "mixer_iip3", "baseband_iip3", "pair_gm_over_id"):
             if getattr(self, name) is not None and getattr(self, name) <= 0:
                 raise BadData(f"block parameter {name} is {getattr(self, name)}, not positive")
         if len(self.pair) != 2 or len(self.loads) != 2 or not all(self.pair) or not all(self.loads):
             raise BadData("the baseband pair and loads need devices on both sides")
+        if self.tails and min(self.tail_ohms, self.tail_current, self.tail_gm_over_id) <= 0:
+            raise BadData("the baseband tail devices need a positive transimpedance, current and gm/Id")
 
 
 def baseband_gain(blocks, frequency):
@@ -130,16 +137,24 @@ def load_sigma(resistors):
 
 
 def offset_sigma(blocks):
-    """Sigma of the differential output offset (V): pair threshold times the gain from the gates, current factor
-    and loads times the drop.
+    """Sigma of the differential output offset (V).
 
-    The mixer and the LNA are coupled through capacitors, so only the baseband amplifier adds offset.
+    A pair threshold reaches the output through the gain from the gates, and a pair current factor through
+    the same gain over the pair's gm/Id. A load adds its own mismatch times the drop. Each tail device's
+    current mismatch reaches the output through the transimpedance from its tail node. The mixer and the LNA
+    are coupled through capacitors, so only the baseband amplifier adds offset.
     """
     thresholds, betas = zip(*(side_sigmas(side) for side in blocks.pair))
     loads = [load_sigma(side) for side in blocks.loads]
     referred = blocks.pair_gain ** 2 * sum(value ** 2 for value in thresholds)
-    relative = blocks.load_drop ** 2 * sum(value ** 2 for value in (*betas, *loads))
-    return math.sqrt(referred + relative)
+    factors = (blocks.pair_gain / blocks.pair_gm_over_id) ** 2 * sum(value ** 2 for value in betas)
+    relative = blocks.load_drop ** 2 * sum(value ** 2 for value in loads)
+    tails = 0.0
+    for device in blocks.tails:
+        threshold, beta = side_sigmas((device,))
+        current = blocks.tail_current * math.hypot(blocks.tail_gm_over_id * threshold, beta)
+        tails += (blocks.tail_ohms * current) ** 2
+    return math.sqrt(referred + factors + relative + tails)
 
 
 def iip3_volts(blocks):
@@ -193,11 +208,13 @@ def spice_number(text):
 
 
 def baseband_devices(text, cell="bb_amp"):
-    """Pair instances (drain on out_p or out_n) and rppd loads (from vdd to an output) of the baseband amplifier."""
+    """Pair instances (drain on out_p or out_n), rppd loads (from vdd to an output) and tail devices (NMOS with the
+    drain on a pair source) of the baseband amplifier."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", text)
     if not body:
         raise BadData(f"the netlist holds no subcircuit {cell}")
     pair, loads = {"out_p": [], "out_n": []}, {"out_p": [], "out_n": []}
+    sources, others = set(), []
     for line in body[1].replace("\n+", " ").splitlines():
         words = line.split()
         if not words or words[0][0].lower() not in "xm":
@@ -211,15 +228,19 @@ def baseband_devices(text, cell="bb_amp"):
                       spice_number(settings.get("m", "1")))
         if "nmos" in model and nodes[0] in pair:
             pair[nodes[0]].append(size)
+            sources.add(nodes[2])
         elif model == "rppd" and "vdd" in nodes[:2]:
             other = nodes[1] if nodes[0] == "vdd" else nodes[0]
             if other in loads:
                 loads[other].append(size)
+        else:
+            others.append((nodes[0], model, size))
     for name, found in (("pair device", pair), ("rppd load", loads)):
         for side, devices in found.items():
             if not devices:
                 raise BadData(f"no {name} on {side} in {cell}")
-    return (tuple(pair["out_p"]), tuple(pair["out_n"])), (tuple(loads["out_p"]), tuple(loads["out_n"]))
+    tails = tuple(size for drain, model, size in others if "nmos" in model and drain in sources)
+    return (tuple(pair["out_p"]), tuple(pair["out_n"])), (tuple(loads["out_p"]), tuple(loads["out_n"])), tails
 
 
 def from_runs(folder, netlist, with_lna=True):
@@ -233,7 +254,7 @@ def from_runs(folder, netlist, with_lna=True):
     supply = Path(netlist)
     if not supply.is_file():
         raise BadData(f"{netlist}: no such file")
-    pair, loads = baseband_devices(supply.read_text(errors="replace"))
+    pair, loads, tails = baseband_devices(supply.read_text(errors="replace"))
 
     # Read the LNA balance over the band
     band = figures.read_table(folder / "lna_band.txt")
@@ -278,4 +299,6 @@ def from_runs(folder, netlist, with_lna=True):
         mixer_factor=factor, baseband_midband=midband, baseband_pole_hz=pole, pair_gain=pair_gain,
         baseband_psd=(static["baseband_psd_a"] + static["baseband_psd_b"]) / 2,
         load_drop=static["supply_volts"] - static["bb_common"], pair=pair, loads=loads,
-        mixer_iip3=mixer_iip3, baseband_iip3=baseband_iip3, lna_iip3=lna_iip3)
+        mixer_iip3=mixer_iip3, baseband_iip3=baseband_iip3, lna_iip3=lna_iip3,
+        pair_gm_over_id=static["pair_gm_over_id"], tails=tails, tail_ohms=static["tail_ohms"],
+        tail_current=static["tail_current"], tail_gm_over_id=static["tail_gm_over_id"])

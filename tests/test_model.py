@@ -25,7 +25,7 @@ def blocks(**changes):
     known = dict(lna_gain=10.0, rfin_from_source=0.5, lna_from_source=5.0, lna_added_psd=0.0, imbalance_db=0.1,
                  phase_error_deg=1.0, mixer_factor=0.7, baseband_midband=3.0, baseband_pole_hz=40e6, pair_gain=3.2, baseband_psd=0.0,
                  load_drop=0.36, pair=((ONE,), (ONE,)), loads=((LOAD,), (LOAD,)), lna_iip3=1e6, mixer_iip3=1e6,
-                 baseband_iip3=1e6)
+                 baseband_iip3=1e6, pair_gm_over_id=3.2 / 0.36)
     return rxfe_model.Blocks(**(known | changes))
 
 
@@ -65,6 +65,28 @@ def test_offset_of_one_pair_device_and_one_load_a_side():
     expected = math.sqrt(2 * (3.2 * threshold) ** 2 + 2 * 0.36 ** 2 * (beta ** 2 + load ** 2))
     print("offset sigma", rxfe_model.offset_sigma(blocks()), "expected", expected)
     assert rxfe_model.offset_sigma(blocks()) == pytest.approx(expected, rel=1e-9)
+
+
+def test_offset_of_a_degenerated_pair_scales_its_current_factor_with_the_gain():
+    # Half the gain at the same gm/Id halves the pair's part, and the loads keep theirs
+    bare = blocks(load_drop=0.0)
+    half = blocks(load_drop=0.0, pair_gain=1.6)
+    assert rxfe_model.offset_sigma(half) == pytest.approx(rxfe_model.offset_sigma(bare) / 2, rel=1e-12)
+
+
+def test_offset_of_two_tail_devices_adds_their_current_through_the_transimpedance():
+    # A 120 um by 0.2 um tail at gm/Id 19 carrying 0.48 mA, seen through 600 ohm
+    tail = rxfe_model.Device(120, 0.2)
+    threshold = 3.9e-3 / math.sqrt(24)
+    beta = math.sqrt((0.005 / math.sqrt(24)) ** 2 + (0.004 / 120) ** 2 + (0.002 / 0.2) ** 2)
+    each = 600 * 0.48e-3 * math.hypot(19 * threshold, beta)
+    plain = rxfe_model.offset_sigma(blocks())
+    found = rxfe_model.offset_sigma(blocks(tails=(tail, tail), tail_ohms=600.0, tail_current=0.48e-3, tail_gm_over_id=19.0))
+    print("tail part", each, "offset", found, "without tails", plain)
+    assert each == pytest.approx(5.2e-3, rel=0.05)
+    assert found == pytest.approx(math.sqrt(plain ** 2 + 2 * each ** 2), rel=1e-9)
+    with pytest.raises(figures.BadData):
+        blocks(tails=(tail,), tail_ohms=0.0, tail_current=0.48e-3, tail_gm_over_id=19.0)
 
 
 def test_offset_of_four_equal_devices_a_side_halves_their_part():
@@ -111,7 +133,8 @@ def test_blocks_refuse_a_missing_side_or_a_bad_parameter():
 # Netlist reader
 
 def test_netlist_reader_finds_pair_and_loads_of_the_baseband_amplifier():
-    pair, loads = rxfe_model.baseband_devices((CASES / "model_netlist.spice").read_text())
+    pair, loads, tails = rxfe_model.baseband_devices((CASES / "model_netlist.spice").read_text())
+    assert [(tail.width_um, tail.length_um) for tail in tails] == [(pytest.approx(240), pytest.approx(0.2))]
     assert [device.width_um for device in pair[0]] == [pytest.approx(20)]
     assert [device.width_um for device in pair[1]] == [pytest.approx(10), pytest.approx(10)]
     assert pair[1][0].length_um == pytest.approx(0.4)
@@ -273,7 +296,8 @@ def write_runs(folder):
         "supply_volts": 1.2, "bias_vbn": 0.49, "bias_vbp": 0.35, "bias_vmix": 0.3, "bias_vcmi": 0.66, "bias_vbb": 0.5,
         "lna_common": 0.38, "bb_common": 0.84, "lna_from_source": 6.0, "lna_ratio": 12.0, "rfin_from_source": 0.5,
         "lna_added_psd": 4e-17, "baseband_psd_a": 3e-16, "baseband_psd_b": 5e-16, "baseband_ratio_a": 3.0,
-        "baseband_ratio_b": 3.0})
+        "baseband_ratio_b": 3.0,
+        "pair_gm_over_id": 10.0, "tail_current": 0.8e-3, "tail_gm_over_id": 15.0, "tail_ohms": 500.0})
     write_values(folder / "mixer.txt", {"static_lna_re": 0.03, "static_lna_im": -0.04})
 
     frequency = np.linspace(2.40e9, 2.48e9, 9)
@@ -315,6 +339,8 @@ def test_block_runs_give_the_known_parameters(tmp_path):
     assert found.imbalance_db == pytest.approx(0.2, rel=1e-6)
     assert found.baseband_psd == pytest.approx(4e-16)
     assert found.load_drop == pytest.approx(0.36)
+    assert (found.pair_gm_over_id, found.tail_ohms, found.tail_current, found.tail_gm_over_id) == (10.0, 500.0, 0.8e-3, 15.0)
+    assert len(found.tails) == 1
     assert found.mixer_iip3 == pytest.approx(KNOWN["static"] * math.sqrt(tone / KNOWN["mixer_product"]), rel=1e-5)
     assert found.baseband_iip3 == pytest.approx(tone * math.sqrt(3 * tone / KNOWN["baseband_product"]), rel=1e-5)
     assert found.lna_iip3 == pytest.approx(

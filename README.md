@@ -91,8 +91,10 @@ schematic netlists as the LNA's load.
 |---|---|---|---|---|---|---|---|---|
 | lna_nf | at most 4.5 | dB | 3.579 | 4.188 | 3.375 | 2.958 | layout | yes |
 
-The cascade noise figure is an estimate: ngspice has no periodic noise analysis, so `benches/cascade.sp`
-combines `.noise` at each static LO phase with a square-wave conversion gain of 2/pi.
+The cascade noise figure is an estimate: ngspice has no periodic noise analysis, so the cascade bench
+combines `.noise` at each static LO phase with the model's mixer factor. That factor comes from a transient
+of the mixer driven by the LNA's Norton equivalent with the LO running, because the voltage-mode mixer
+holds its IF on the baseband input capacitance and converts more than a square-wave factor of 2/pi.
 
 ## Layout
 
@@ -128,6 +130,8 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is l
 | `make layout` | Draws lna_balun and bias_gen into `build/layout/` |
 | `make extracted` | Extracts the two drawn cells and merges their fingers into `build/extracted/` |
 | `make pictures` | Redraws `doc/lna_balun.png` and `doc/bias_gen.png` from the layouts |
+| `make linearity` | Runs the two-tone chain at tt and the model's block runs, about 12 CPU minutes, and writes `doc/linearity.rst` |
+| `make datasheet` | Plots and tabulates the runs that `make signoff` left in `build/signoff` into `doc/datasheet/` |
 
 To run one bench at one corner while you design, use
 `signoff sim signoff/rxfe.toml BENCH --corner tt --out build/signoff/NAME -j 1` after `make extracted`.
@@ -162,25 +166,54 @@ bias_gen from their extracted layouts, and the other three cells from their sche
 | cmfb_loop | rxfe with the CMFB loop opened at the tail gate (Blackman) | pm_deg |
 | bias_loop | two rxfe copies, the replica loops opened at the amplifier inputs (Blackman) | pm_deg, pm_vcmi_deg |
 | startup | vdd ramped from 0 in 10 us against the started state | settle_us |
-| cascade | rxfe .noise and .ac at each static LO phase | nf_dsb_db (an estimate), cg_estimate_db |
+| cascade | command: rxfe .noise and .ac at each static LO phase, and the mixer block with the LO running | nf_dsb_db (an estimate), cg_estimate_db |
+| model_blocks | command: the block runs at the corner and the Python model, without the chain | cg_db, nf_dsb_db, imbalance_db, offset_sigma_mv and the block parameters |
+| model | command: the block runs, the model and the chain transient | gain_error_db, cascade_gain_error_db, iip3_dbm and the model's figures |
+| linearity | command, `make linearity` only: a two-tone chain transient at tt beside the model | chain_iip3_dbm, model_iip3_dbm |
+| noise_measure | command in `signoff/lna.toml`: the drawn core with its coils for its operating point and `.noise`, then at its three ports for `.sp` with donoise | nf_min_db, nf_db, and `noise_measure.txt` per frequency |
 
 `benches/figures.py` turns the data that a deck writes into figures, and `tests/test_figures.py` tests it on
 signals with known answers. The headroom bench reads the drawn cells' node voltages and takes each
 saturation voltage from a one-device copy held at the same terminal voltages, because extraction
-renumbers the devices. Two planted faults must be caught: `tests/faults/startup_disconnected.patch`
+renumbers the devices. Three planted faults must be caught: `tests/faults/startup_disconnected.patch`
 (the start-up device's drain on the wrong net, in the schematic and the layout) must fail
-bias_startup, and `tests/faults/balun_order_slip.patch` (a CS instance in place of a gate-off copy in
-the balun's NMOS row) must fail LVS.
+bias_startup, `tests/faults/baseband_coupling_slip.patch` (the baseband input coupling capacitors
+entered at 5 um a side) must fail model_conversion_gain, and `tests/faults/balun_order_slip.patch`
+(a CS instance in place of a gate-off copy in the balun's NMOS row) must fail LVS.
+
+## Model and noise measure
+
+`model/rxfe_model.py` computes the conversion gain, the double-sideband noise figure, the balun imbalance,
+the baseband offset and the in-band IIP3 from block runs at the same corner, which
+`benches/model_bench.py` makes and reads. The conversion gain is the LNA's gain with the LO static, times
+the mixer factor, times the baseband gain at 20 MHz from its midband gain and pole. The offset comes from
+the pair's threshold mismatch times its gain from the gates, its current-factor mismatch times the same
+gain over its gm/Id, the load mismatch times the load drop, and each tail device's current mismatch times
+the transimpedance from its tail node, with the kit's mismatch coefficients and the sizes read from the
+netlist. The IIP3
+adds the three blocks' intercepts in phase, referred to the input, so it takes the worst case of their
+phases. `make linearity` runs a two-tone chain transient at tt beside the model and writes
+`doc/linearity.rst`.
+
+`model/noise_measure.py` finds the minimum noise measure M_min of the drawn core as the smallest positive
+eigenvalue of its characteristic noise matrix N = -(Y + Y^H)^-1 Cy / (2kT0), from the Y-parameters and
+noise correlation matrix of ngspice's `.sp` analysis with donoise at rfin, out_p and out_n, and prints
+NF_min = 10 log10(1 + M_min) beside the `.noise` figure of the same core (sections 2.2 and 2.A of
+*Millimeter-Wave Receiver and Package Design Close to the Device Activity Limits*). Each DC path of the
+ports is a copy of its coil behind 1 H and each port sits behind 1 F, so the ports carry no bias, and the
+run fails when the CG current, the CS current or the output common mode is more than 1 % from the core
+with its coils. Its tests check the single transistor of section 2.3 against its closed form and the
+three-port example of section 3.4.
 
 ## Open items
 
-`signoff/pending` lists every figure not yet met and every part of the specification not built yet. CI
-prints it. At this landing it holds only the parts of the third release: the Python model and its
-bench (`rxfe:spec:model_agreement`, `model_bench`), the noise-measure tool, the datasheet and the
-planted fault that moves a figure of the model.
+`signoff/pending` lists every figure not yet met and every part of the specification not built yet, and
+CI prints it. At this landing it lists nothing: every row, cell and fault of the specification is built,
+and every row is met at every corner, the two stretch rows included.
 
 ## Documents
 
 - `doc/datasheet.rst`: the datasheet, with the results and main curves of a named signoff run (`make datasheet`).
+- `doc/linearity.rst`: the two-tone chain run of `make linearity` beside the model's IIP3.
 - `doc/design_review.rst`: the cases found by review of the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
