@@ -176,6 +176,12 @@ from the model alone.
 
 .. include:: datasheet/model.rst
 
+The model's offset is one sigma. Three times it is 12 to 18 mV at the four corners of the offset row,
+against 14 to 22 mV for the bb_offset row's mean and 3 sigma of 30 samples in the same run, so the
+model reads 2 to 5 mV low. The model's IIP3 adds the blocks' products in phase, so it is a worst case:
+the two-tone chain transient of ``make linearity`` measured -9.23 dBm at tt against the model's
+-10.80 dBm (``doc/linearity.rst``).
+
 Noise figure and minimum noise figure
 -------------------------------------
 
@@ -224,8 +230,7 @@ into ``doc/datasheet/``. It stops with an error when a corner's file is missing 
 The run is named after the commit you are on, so run it on the commit that made ``build/signoff``, or
 name the run yourself with ``RUN_NAME`` (``make datasheet RUN_NAME="..."``).
 
-The plots and tables in this version come from ``signoff sim`` runs of the lna bench of both
-configurations, one corner at a time, on the extracted core. The ``model``, ``model_blocks`` and
-``noise_measure`` benches were left out (``--without``), because they are not built yet, and the
-other rows were not run. The full signoff run of the release replaces every generated table and plot,
-and the model table, the NF_min columns and the conversion gain plot go into their places above.
+The plots and tables in this version come from the CI run of commit 1c9b942 (``.ci/run`` on a clean
+clone with an empty HOME, 2026-12-20, 1133 s on 8 cores), in which both configurations ended SIGNOFF
+PASS. They were written by ``python3 doc/datasheet.py build/signoff`` on that run's folders. Later
+commits change only documents.

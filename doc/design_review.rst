@@ -365,7 +365,9 @@ The review of the revised plan left five cases for it. Each is covered by the ru
        IF with the LO running over the LNA output that the same drive gives with the LO static. The
        model and the cascade estimate both use it. Before the release, on the extracted core, the model
        was 0.27 dB from the chain at tt and 0.18 dB at slow_hot, and the cascade estimate 0.26 and
-       0.18 dB (``signoff sim`` runs of the model bench).
+       0.18 dB (``signoff sim`` runs of the model bench). In the CI run of commit 1c9b942, with the
+       baseband tail split as in row 33, the model was within 0.27 dB of the chain and the cascade estimate
+       within 0.26 dB at every corner.
      - rows model_agreement and cascade_agreement at every corner
    * - 29
      - The noise-measure deck holds the core without L_in, so the CG current would return through the

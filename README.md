@@ -16,12 +16,13 @@ a replica loop. The chain runs from one supply of 1.08 to 1.32 V with sg13_lv de
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations in the CI run of commit f7dca4a
-(`.ci/run` on a clean clone with an empty HOME, 2026-12-20). lna_balun and bias_gen are simulated from
+Every figure below comes from `signoff run` on both configurations in the CI run of commit 1c9b942
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-20), where both ended SIGNOFF PASS. lna_balun and bias_gen are simulated from
 their extracted layouts (Magic, capacitance only, equal fingers merged), and lo_buffer, mixer and bb_amp
 from their schematics with estimated wire loads. signoff labels a figure "schematic" in its values
 whenever a cell of the bench has no layout, so the From column of the first table says schematic, although
-every row there ran on the extracted core. Each cell is the worst value of its row at that corner. Rows
+every row there ran on the extracted core. The rows model_agreement, iip3, model_conversion_gain and
+cascade_agreement are figures of the Python model, the first and last against the chain transient. Each cell is the worst value of its row at that corner. Rows
 with samples are taken over 30 fixed-seed mismatch samples: the balance, offset and `dc_mismatch` rows as
 mean and 3 sigma, the `_mismatch` rows of noise and S11 as the worst sample. A row marked "at" keeps the
 corner's process and passives and runs at the temperature and supply that it names. The tables were made
@@ -42,54 +43,60 @@ because the DC margins are least where the passives are of the other extreme tha
 
 | Row | Limit | Unit | tt | slow_hot | slow_cold | fast_cold | slow_hot_bcs | fast_hot_wcs | From | Met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| chain_typical | at least 16 | dB | 28.72 |  |  |  |  |  | schematic | yes |
-| conversion_gain | at least 16 | dB | 28.72 | 26.84 | 29.08 | 30.99 | 26.31 | 27.16 | schematic | yes |
-| lna_nf | at most 4.5 | dB | 3.579 | 4.188 | 3.375 | 2.958 | 4.171 | 3.973 | schematic | yes |
-| s11 | at most -8 | dB | -18.19 | -16.17 | -14.78 | -17.82 | -19.28 | -17.61 | schematic | yes |
-| balun_imbalance | at most 1 | dB | 0.09448 | 0.1279 | 0.171 | 0.09904 |  |  | schematic | yes |
-| balun_phase_error | at most 6 | deg | 1.403 | 1.839 | 1.568 | 0.8012 |  |  | schematic | yes |
-| bb_offset | -40 to 40 | mV | -13.37 | -11.11 | -15.43 | -16.39 |  |  | schematic | yes |
+| chain_typical | at least 16 | dB | 23.68 |  |  |  |  |  | schematic | yes |
+| conversion_gain | at least 16 | dB | 23.68 | 22.39 | 23.61 | 25.23 | 22.06 | 22.62 | schematic | yes |
+| lna_nf | at most 4.5 | dB | 3.574 | 4.172 | 3.352 | 2.958 | 4.157 | 3.966 | schematic | yes |
+| s11 | at most -8 | dB | -17.01 | -15.55 | -14.3 | -15.56 | -17.74 | -16.98 | schematic | yes |
+| balun_imbalance | at most 1 | dB | 0.08556 | 0.09804 | 0.1212 | 0.07588 |  |  | schematic | yes |
+| balun_phase_error | at most 6 | deg | 1.776 | 2.101 | 1.146 | 1.405 |  |  | schematic | yes |
+| bb_offset | -40 to 40 | mV | -17.34 | -14.12 | -20.4 | -21.79 |  |  | schematic | yes |
 | supply_power | at most 24 | mW | 8.255 |  |  |  |  |  | schematic | yes |
-| cmfb_stability | at least 45 | deg | 61.01 | 68.34 | 61.38 | 52.22 | 67.75 | 66.34 | schematic | yes |
+| cmfb_stability | at least 45 | deg | 61.04 | 68.36 | 61.41 | 52.26 | 67.78 | 66.36 | schematic | yes |
 | bias_loop_stability | at least 45 | deg | 81.87 | 79.8 | 83.58 | 80.78 | 74.78 | 80.57 | schematic | yes |
 | bias_startup | at most 2 | us | 0.29 | 0.27 | 0.42 | 0.28 | 0.27 | 0.27 | schematic | yes |
-| model_agreement | at most 1 | dB | not run |  |  |  |  |  | none | not run |
-| cascade_nf (stretch) | at most 8 | dB | 5.703 | 7.046 | 5.379 | 4.743 | 8.099 | 6.436 | schematic | no |
-| iip3 (stretch) | at least -15 | dBm | not run |  |  |  |  |  | none | not run |
+| model_agreement | at most 1 | dB | 0.2095 | 0.1616 | 0.05716 | 0.1707 | 0.1316 | 0.2664 | schematic | yes |
+| cascade_nf (stretch) | at most 8 | dB | 5.94 | 6.722 | 5.221 | 5.14 | 7.367 | 6.592 | schematic | yes |
+| iip3 (stretch) | at least -15 | dBm | -10.8 | -12.43 | -13.84 | -10.02 | -12.38 | -11.12 | schematic | yes |
+| model_conversion_gain | at least 16 | dB | 23.47 | 22.22 | 23.55 | 25.06 | 21.93 | 22.36 | schematic | yes |
+| cascade_agreement | at most 1 | dB | 0.2037 | 0.1558 | 0.0529 | 0.1643 | 0.123 | 0.2607 | schematic | yes |
 | dc_headroom | at least 0 | mV | 62.11 | 34.08 | 31.81 | 87.44 | 31.26 | 47.11 | schematic | yes |
-| dc_mismatch_cg | at least 0 | mV | 86.51 | 60.91 | 64.79 | 128.5 | 53.42 | 63.23 | schematic | yes |
-| dc_mismatch_cs | at least 0 | mV | 190 | 165.9 | 166.9 | 231.3 | 159 | 168.9 | schematic | yes |
-| dc_mismatch_pmos | at least 0 | mV | 198 | 127.2 | 286.5 | 303.3 | 129.8 | 35.73 | schematic | yes |
-| dc_mismatch_amp | at least 0 | mV | 162.8 | 19.11 | 149.2 | 208.3 | 13.78 | 57.3 | schematic | yes |
+| dc_mismatch_cg | at least 0 | mV | 86.58 | 60.94 | 64.95 | 128.6 | 53.45 | 63.19 | schematic | yes |
+| dc_mismatch_cs | at least 0 | mV | 189.3 | 165.1 | 166.2 | 230.6 | 158.1 | 168.2 | schematic | yes |
+| dc_mismatch_pmos | at least 0 | mV | 197.7 | 127.7 | 287.3 | 302.2 | 130.3 | 34.87 | schematic | yes |
+| dc_mismatch_amp | at least 0 | mV | 162.8 | 19.14 | 149.3 | 208.2 | 13.8 | 57.31 | schematic | yes |
 | dc_mismatch_switch | at least 0 | mV | 220.8 | 109.5 | 67.28 | 337 | 109.5 | 210.3 | schematic | yes |
-| dc_mismatch_pair | at least 0 | mV | 429.8 | 358.9 | 414.1 | 506.5 | 350.6 | 344 | schematic | yes |
-| dc_mismatch_tail | at least 0 | mV | 43.3 | 15.46 | 14.23 | 68.33 | 12.21 | 29.12 | schematic | yes |
-| dc_mismatch_cmfb_tail | at least 0 | mV | 326.9 | 236.7 | 200.6 | 417.8 | 222.8 | 315.6 | schematic | yes |
+| dc_mismatch_pair | at least 0 | mV | 426.3 | 355.4 | 410.4 | 503 | 347.1 | 340.4 | schematic | yes |
+| dc_mismatch_tail | at least 0 | mV | 42.37 | 14.44 | 13.3 | 67.45 | 11.17 | 28.18 | schematic | yes |
+| dc_mismatch_cmfb_tail | at least 0 | mV | 329.5 | 239.2 | 203 | 420.4 | 225.2 | 318.1 | schematic | yes |
 | dc_tail_device | at least 0 | mV | 76.49 | 36.46 | 73.98 | 118.4 | 30.14 | 43.76 | schematic | yes |
-| dc_mismatch_tail_device | at least 0 | mV | 56.89 | 16.94 | 55.62 | 98.5 | 10.02 | 25.04 | schematic | yes |
+| dc_mismatch_tail_device | at least 0 | mV | 55.51 | 15.44 | 54.15 | 97.14 | 8.425 | 23.75 | schematic | yes |
 | dc_vcmi_amp | at least 0 | mV | 165.8 | 93.25 | 83.53 | 235.3 | 80.69 | 106.5 | schematic | yes |
 | dc_headroom_hot_low_supply, at 85 C, 1.08 V | at least 0 | mV | 39.24 |  |  | 44.46 |  |  | schematic | yes |
-| dc_hot_low_supply_mismatch_pmos, at 85 C, 1.08 V | at least 0 | mV | 73.62 |  |  | 35.64 |  |  | schematic | yes |
-| dc_hot_low_supply_mismatch_amp, at 85 C, 1.08 V | at least 0 | mV | 31.03 |  |  | 50.32 |  |  | schematic | yes |
-| dc_vcmi_amp_hot, at 85 C, 1.08 and 1.32 V | at least 0 | mV | 109.2 |  |  | 72.34 |  | 47.85 | schematic | yes |
+| dc_hot_low_supply_mismatch_pmos, at 85 C, 1.08 V | at least 0 | mV | 73.51 |  |  | 34.81 |  |  | schematic | yes |
+| dc_hot_low_supply_mismatch_amp, at 85 C, 1.08 V | at least 0 | mV | 31.05 |  |  | 50.34 |  |  | schematic | yes |
+| dc_vcmi_amp_hot, at 85 C, 1.08 and 1.32 V | at least 0 | mV | 108.5 |  |  | 71.82 |  | 47.37 | schematic | yes |
 | vcmi_loop_stability | at least 45 | deg | 61.51 | 68.06 | 61.12 | 55.85 | 71.34 | 64.44 | schematic | yes |
-| lna_nf_mismatch | at most 4.5 | dB | 3.695 | 4.32 | 3.598 | 3.061 |  |  | schematic | yes |
-| s11_mismatch | at most -8 | dB | -16.24 | -14.7 | -12.8 | -17.3 |  |  | schematic | yes |
-| balance_signed_imbalance_240 | -1 to 1 | dB | 0.09454 | 0.1279 | 0.171 | 0.05805 |  |  | schematic | yes |
-| balance_signed_phase_240 | -6 to 6 | deg | -1.403 | -1.839 | -0.8672 | -0.9498 |  |  | schematic | yes |
-| balance_signed_imbalance_244 | -1 to 1 | dB | 0.07308 | 0.1179 | 0.1442 | -0.07403 |  |  | schematic | yes |
-| balance_signed_phase_244 | -6 to 6 | deg | -1.006 | -1.381 | 1.098 | 0.6321 |  |  | schematic | yes |
-| balance_signed_imbalance_248 | -1 to 1 | dB | -0.05744 | 0.111 | 0.1219 | -0.1089 |  |  | schematic | yes |
-| balance_signed_phase_248 | -6 to 6 | deg | -0.6199 | -0.9337 | 1.569 | 0.9074 |  |  | schematic | yes |
+| lna_nf_mismatch | at most 4.5 | dB | 3.689 | 4.303 | 3.571 | 3.06 |  |  | schematic | yes |
+| s11_mismatch | at most -8 | dB | -15.71 | -14.23 | -12.52 | -14.92 |  |  | schematic | yes |
+| balance_signed_imbalance_240 | -1 to 1 | dB | 0.08556 | 0.09804 | 0.126 | 0.06444 |  |  | schematic | yes |
+| balance_signed_phase_240 | -6 to 6 | deg | -1.776 | -2.101 | -1.291 | -1.405 |  |  | schematic | yes |
+| balance_signed_imbalance_244 | -1 to 1 | dB | 0.05865 | 0.08391 | 0.09392 | -0.05465 |  |  | schematic | yes |
+| balance_signed_phase_244 | -6 to 6 | deg | -1.379 | -1.643 | -0.7464 | -1.036 |  |  | schematic | yes |
+| balance_signed_imbalance_248 | -1 to 1 | dB | -0.04895 | 0.07472 | -0.0859 | -0.08532 |  |  | schematic | yes |
+| balance_signed_phase_248 | -6 to 6 | deg | -0.9931 | -1.196 | 0.9823 | -0.6763 |  |  | schematic | yes |
 
 The drawn balun alone, from `signoff run signoff/lna.toml` in the same CI run. That configuration lists
 only lna_balun and bias_gen, because signoff judges a row on the schematic while any listed cell in its
 bench has no layout. Its bench, `benches/lna_core.sp`, takes lo_buffer, mixer and bb_amp from their
-schematic netlists as the LNA's load.
+schematic netlists as the LNA's load. The rows nf_min and nf_core have no limit and only record the
+noise_measure bench's minimum NF of the core and its `.noise` NF with its coils (without the mixer),
+both worst over the band.
 
 | Row | Limit | Unit | tt | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
-| lna_nf | at most 4.5 | dB | 3.579 | 4.188 | 3.375 | 2.958 | layout | yes |
+| lna_nf | at most 4.5 | dB | 3.574 | 4.172 | 3.352 | 2.958 | layout | yes |
+| nf_min (stretch) | none | dB | 2.64 | 3.046 | 2.389 | 2.192 | layout | no limit |
+| nf_core (stretch) | none | dB | 3.35 | 3.893 | 3.12 | 2.775 | layout | no limit |
 
 The cascade noise figure is an estimate: ngspice has no periodic noise analysis, so the cascade bench
 combines `.noise` at each static LO phase with the model's mixer factor. That factor comes from a transient
@@ -136,8 +143,8 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is l
 To run one bench at one corner while you design, use
 `signoff sim signoff/rxfe.toml BENCH --corner tt --out build/signoff/NAME -j 1` after `make extracted`.
 `.ci/run` installs what it needs, runs `make test` and prints its elapsed time. The CI run of this landing took
-710 s on an 8-core machine with the drawn core, 619 s of it in the specification rows of `signoff/rxfe.toml`.
-It was not timed on 2 cores.
+1133 s on an 8-core machine, 973 s of it in the specification rows of `signoff/rxfe.toml`, which include
+the model bench's six chain transients. It was not timed on 2 cores.
 
 ## Cells
 
