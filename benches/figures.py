@@ -97,6 +97,14 @@ def at_frequency(frequency, values, wanted):
     return values[index]
 
 
+def signed_balance(plus, minus):
+    """Signed amplitude imbalance (dB) and phase error from 180 degrees of two antiphase outputs."""
+    if np.any(np.asarray(minus) == 0):
+        raise BadData("an LNA output is exactly zero")
+    ratio = np.asarray(plus) / np.asarray(minus)
+    return 20 * np.log10(abs(ratio)), np.degrees(np.angle(-ratio))
+
+
 def lna(ac, noise, source_ohms, low, high, spots):
     frequency = column(ac, "frequency").real
     inside = band_points(frequency, low, high)
@@ -107,9 +115,7 @@ def lna(ac, noise, source_ohms, low, high, spots):
 
     # Reflection from the port voltage: Gamma = 2 v(rfin) / v(src) - 1
     gamma = 2 * rfin / source - 1
-    ratio = plus / minus
-    imbalance = 20 * np.log10(abs(ratio))
-    phase_error = np.degrees(np.angle(-ratio))
+    imbalance, phase_error = signed_balance(plus, minus)
     figures = {"s11_db": float(np.max(20 * np.log10(abs(gamma[inside])))),
                "imbalance_db": float(np.max(abs(imbalance[inside]))),
                "phase_error_deg": float(np.max(abs(phase_error[inside])))}
@@ -190,20 +196,24 @@ def cascade(values, source_ohms, mixer_factor):
     The mixer factor is the one of the model (mixer_factor below), taken with the LO running, because
     a static phase times 2 / pi leaves out the IF that the voltage-mode mixer holds on its load.
     """
-    source = 4 * BOLTZMANN * T0 * source_ohms * values["lna_from_source"] ** 2
-    if source <= 0:
-        raise BadData("the source noise at the LNA output is not positive")
-
     # Average the two LO phases
     baseband = (values["baseband_ratio_a"] + values["baseband_ratio_b"]) / 2
     baseband_noise = (values["baseband_psd_a"] + values["baseband_psd_b"]) / 2
     gain = mixer_factor * baseband
+    factor = dsb_noise_factor(values["lna_from_source"], values["lna_added_psd"], baseband_noise, gain, source_ohms)
+    return {"nf_dsb_db": 10 * math.log10(factor), "cg_estimate_db": 20 * math.log10(gain * values["lna_ratio"])}
+
+
+def dsb_noise_factor(lna_from_source, lna_added_psd, baseband_psd, gain, source_ohms):
+    """DSB noise factor from the LNA's added noise and the baseband noise over the gain from the LNA output."""
+    source = 4 * BOLTZMANN * T0 * source_ohms * lna_from_source ** 2
+    if source <= 0:
+        raise BadData("the source noise at the LNA output is not positive")
     if gain <= 0:
         raise BadData("the conversion gain from the LNA output is not positive")
 
     # Source noise reaches the output from both sidebands
-    factor = 1 + values["lna_added_psd"] / source + baseband_noise / (2 * gain ** 2 * source)
-    return {"nf_dsb_db": 10 * math.log10(factor), "cg_estimate_db": 20 * math.log10(gain * values["lna_ratio"])}
+    return 1 + lna_added_psd / source + baseband_psd / (2 * gain ** 2 * source)
 
 
 def norton(values, frequency):
@@ -245,6 +255,12 @@ def intercept(drive, output):
     equal tones of amplitude A, each product is 3/4 a3 A^3 and each tone a1 A, so the intercept
     amplitude sqrt(4/3 |a1 / a3|) is A sqrt(tone / product).
     """
+    level, carried, product = tone_levels(drive, output)
+    return level * math.sqrt(carried / product)
+
+
+def tone_levels(drive, output):
+    """Mean tone amplitude at the drive and at the output, and the larger third-order product."""
     level = (abs(drive["one"]) + abs(drive["two"])) / 2
     carried = (abs(output["one"]) + abs(output["two"])) / 2
     product = max(abs(output["lower"]), abs(output["upper"]))
@@ -252,7 +268,7 @@ def intercept(drive, output):
         raise BadData("a tone is exactly zero")
     if product <= 0:
         raise BadData("the third-order products are exactly zero")
-    return level * math.sqrt(carried / product)
+    return level, carried, product
 
 
 def midband_and_pole(frequency, gain):
@@ -275,11 +291,8 @@ def midband_and_pole(frequency, gain):
 def balance(frequency, plus, minus, low, high):
     """Worst amplitude imbalance (dB) and phase error from 180 degrees over a band."""
     inside = band_points(np.asarray(frequency, float), low, high)
-    if np.any(np.asarray(minus)[inside] == 0):
-        raise BadData("an LNA output is exactly zero")
-    ratio = np.asarray(plus)[inside] / np.asarray(minus)[inside]
-    return {"imbalance_db": float(np.max(abs(20 * np.log10(abs(ratio))))),
-            "phase_error_deg": float(np.max(abs(np.degrees(np.angle(-ratio)))))}
+    imbalance, phase_error = signed_balance(np.asarray(plus)[inside], np.asarray(minus)[inside])
+    return {"imbalance_db": float(np.max(abs(imbalance))), "phase_error_deg": float(np.max(abs(phase_error)))}
 
 
 def chain_intercept(table, f_lo, f_one, f_two, source_ohms):
@@ -291,10 +304,8 @@ def chain_intercept(table, f_lo, f_one, f_two, source_ohms):
     time = column(table, "time").real
     source = two_tone(time, column(table, "src"), f_one, f_two)
     output = two_tone(time, column(table, "bb_p") - column(table, "bb_n"), f_one - f_lo, f_two - f_lo)
-    amplitude = intercept(source, output)
-    level = (abs(source["one"]) + abs(source["two"])) / 2
-    carried = (abs(output["one"]) + abs(output["two"])) / 2
-    product = max(abs(output["lower"]), abs(output["upper"]))
+    level, carried, product = tone_levels(source, output)
+    amplitude = level * math.sqrt(carried / product)
     return {"iip3_dbm": 10 * math.log10(amplitude ** 2 / (8 * source_ohms) / 1e-3),
             "tone_dbm": 10 * math.log10(level ** 2 / (8 * source_ohms) / 1e-3),
             "im3_dbc": 20 * math.log10(product / carried)}

@@ -107,9 +107,8 @@ def conversion_gain(blocks):
 
 def noise_factor(blocks):
     """DSB noise factor, an estimate: the source reaches the baseband from both sidebands."""
-    source = 4 * figures.BOLTZMANN * figures.T0 * SOURCE_OHMS * blocks.lna_from_source ** 2
     gain = blocks.mixer_factor * baseband_gain(blocks, F_IF)
-    return 1 + blocks.lna_added_psd / source + blocks.baseband_psd / (2 * gain ** 2 * source)
+    return figures.dsb_noise_factor(blocks.lna_from_source, blocks.lna_added_psd, blocks.baseband_psd, gain, SOURCE_OHMS)
 
 
 def side_sigmas(devices):
