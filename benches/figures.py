@@ -105,9 +105,9 @@ def signed_balance(plus, minus):
     return 20 * np.log10(abs(ratio)), np.degrees(np.angle(-ratio))
 
 
-def lna(ac, noise, source_ohms, low, high, spots):
+def lna_curves(ac, noise, source_ohms):
+    """S11, signed imbalance and phase error at each frequency of the .ac run, and NF at each of the .noise run."""
     frequency = column(ac, "frequency").real
-    inside = band_points(frequency, low, high)
     source, rfin = column(ac, "src"), column(ac, "rfin")
     plus, minus = column(ac, "lna_p"), column(ac, "lna_n")
     if np.any(source == 0) or np.any(minus == 0):
@@ -116,20 +116,28 @@ def lna(ac, noise, source_ohms, low, high, spots):
     # Reflection from the port voltage: Gamma = 2 v(rfin) / v(src) - 1
     gamma = 2 * rfin / source - 1
     imbalance, phase_error = signed_balance(plus, minus)
-    figures = {"s11_db": float(np.max(20 * np.log10(abs(gamma[inside])))),
-               "imbalance_db": float(np.max(abs(imbalance[inside]))),
-               "phase_error_deg": float(np.max(abs(phase_error[inside])))}
-    for spot in spots:
-        label = f"{spot / 1e7:.0f}"
-        figures[f"imbalance_{label}_db"] = float(at_frequency(frequency, imbalance, spot))
-        figures[f"phase_error_{label}_deg"] = float(at_frequency(frequency, phase_error, spot))
 
     # Source resistor is noiseless in the deck, so its 290 K noise is added here
-    noise_frequency = column(noise, "frequency").real
     referred = column(noise, "inoise_spectrum").real
-    inside = band_points(noise_frequency, low, high)
-    factor = 1 + referred[inside] ** 2 / (4 * BOLTZMANN * T0 * source_ohms)
-    figures["nf_db"] = float(np.max(10 * np.log10(factor)))
+    factor = 1 + referred ** 2 / (4 * BOLTZMANN * T0 * source_ohms)
+    return {"frequency": frequency, "s11_db": 20 * np.log10(abs(gamma)), "imbalance_db": imbalance,
+            "phase_error_deg": phase_error, "noise_frequency": column(noise, "frequency").real,
+            "nf_db": 10 * np.log10(factor)}
+
+
+def lna(ac, noise, source_ohms, low, high, spots):
+    curves = lna_curves(ac, noise, source_ohms)
+    frequency = curves["frequency"]
+    inside = band_points(frequency, low, high)
+    figures = {"s11_db": float(np.max(curves["s11_db"][inside])),
+               "imbalance_db": float(np.max(abs(curves["imbalance_db"][inside]))),
+               "phase_error_deg": float(np.max(abs(curves["phase_error_deg"][inside])))}
+    for spot in spots:
+        label = f"{spot / 1e7:.0f}"
+        figures[f"imbalance_{label}_db"] = float(at_frequency(frequency, curves["imbalance_db"], spot))
+        figures[f"phase_error_{label}_deg"] = float(at_frequency(frequency, curves["phase_error_deg"], spot))
+    inside = band_points(curves["noise_frequency"], low, high)
+    figures["nf_db"] = float(np.max(curves["nf_db"][inside]))
     return figures
 
 

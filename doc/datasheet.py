@@ -58,22 +58,9 @@ def band_curves(folder):
     frequency = figures.column(ac, "frequency").real
     if not np.array_equal(frequency, figures.column(noise, "frequency").real):
         raise BadData(f"{folder}: lna_ac.txt and lna_noise.txt hold different frequencies")
-    inside = np.nonzero(figures.band_points(frequency, *BAND))[0]
-
-    # Take one frequency at a time through lna() with its row repeated, because lna() gives the
-    # worst over a band of two points or more
-    curves = {"frequency": frequency[inside], "s11_db": [], "imbalance_db": [], "phase_error_deg": [], "nf_db": []}
-    for index in inside:
-        spot, pick = frequency[index], [index, index]
-        point = figures.lna({name: values[pick] for name, values in ac.items()},
-                            {name: values[pick] for name, values in noise.items()},
-                            SOURCE_OHMS, spot, spot, (spot,))
-        label = f"{spot / 1e7:.0f}"
-        curves["s11_db"].append(point["s11_db"])
-        curves["imbalance_db"].append(point[f"imbalance_{label}_db"])
-        curves["phase_error_deg"].append(point[f"phase_error_{label}_deg"])
-        curves["nf_db"].append(point["nf_db"])
-    return {name: np.asarray(values) for name, values in curves.items()}
+    inside = figures.band_points(frequency, *BAND)
+    curves = figures.lna_curves(ac, noise, SOURCE_OHMS)
+    return {name: np.asarray(curves[name])[inside] for name in ("frequency", "s11_db", "imbalance_db", "phase_error_deg", "nf_db")}
 
 
 def noise_measure_curves(folder):
