@@ -61,10 +61,14 @@ def signature(model, drain, gate, source, bulk, length, finger):
     return (model, frozenset((drain, source)), gate, bulk, round(length * 1e9), round(finger * 1e9))
 
 
-def schematic_draws(path):
-    """Number of schematic instances, each its own mismatch draw, for every device signature."""
+def schematic_instances(path):
+    """Finger count of every schematic instance, listed under its device signature.
+
+    Each instance line is one mismatch draw, whatever its m, because copies made with m share
+    the draw of their line.
+    """
     _, _, _, body, _ = subcircuit(path)
-    draws = defaultdict(int)
+    instances = defaultdict(list)
     for line in body:
         parsed = mos_line(line)
         if parsed is None:
@@ -73,14 +77,22 @@ def schematic_draws(path):
         values = parameters(words, line)
         fingers = int(number(values.get("ng", "1")))
         copies = int(number(values.get("m", "1")))
-        draws[signature(model, drain, gate, source, bulk, number(values["l"]), number(values["w"]) / fingers)] += copies
-    return draws
+        key = signature(model, drain, gate, source, bulk, number(values["l"]), number(values["w"]) / fingers)
+        instances[key].append(fingers * copies)
+    return instances
+
+
+def mean_value(texts):
+    """One value for a parameter of several fingers: the text itself where all agree, else the mean."""
+    if len(set(texts)) == 1:
+        return texts[0]
+    return f"{sum(number(text) for text in texts) / len(texts):.6g}"
 
 
 def merge(extracted, schematic):
-    """Netlist text in which the fingers of each schematic instance become multiplied devices."""
+    """Netlist text in which the fingers of each schematic instance become one multiplied device."""
     name, before, header, body, after = subcircuit(extracted)
-    draws = schematic_draws(schematic)
+    instances = schematic_instances(schematic)
 
     # Sort the fingers by the schematic device that they belong to
     fingers = defaultdict(list)
@@ -106,21 +118,27 @@ def merge(extracted, schematic):
             drain, source = source, drain
             values["ad"], values["as"], values["pd"], values["ps"] = values["as"], values["ad"], values["ps"], values["pd"]
         key = signature(model, drain, gate, source, bulk, number(values["l"]), number(values["w"]))
-        if key not in draws and drain != source:
+        if key not in instances and drain != source:
             raise BadNetlist(f"{name}: '{line}' matches no device of the schematic")
         fingers[key].append((model, drain, gate, source, bulk, values))
 
-    # Deal each device's fingers out over its schematic instances, then join equal fingers
+    # Give each schematic instance one device line, and so one mismatch draw, with its finger count
+    # as m and the mean junction geometry of its share of the fingers, which keeps every area and
+    # perimeter of the drawing. A finger with its drain on its source (an end dummy) has no instance
+    # and is kept as one line.
     merged = []
     for key, group in fingers.items():
-        instances = max(1, min(draws.get(key, 1), len(group)))
-        for instance in range(instances):
-            equal = defaultdict(int)
-            for model, drain, gate, source, bulk, values in group[instance::instances]:
-                equal[(model, drain, gate, source, bulk) + tuple(values[item] for item in FINGER_KEYS)] += 1
-            for (model, drain, gate, source, bulk, *sizes), count in equal.items():
-                settings = " ".join(f"{item}={value}" for item, value in zip(FINGER_KEYS, sizes))
-                merged.append(f"XF{len(merged)} {drain} {gate} {source} {bulk} {model} {settings} m={count} pre_layout=0")
+        counts = instances.get(key, [len(group)])
+        if sum(counts) != len(group):
+            raise BadNetlist(f"{name}: {len(group)} fingers of {group[0][0]} {' '.join(group[0][1:5])} against "
+                             f"{sum(counts)} in the schematic's {len(counts)} instances")
+        start = 0
+        for count in counts:
+            share = group[start:start + count]
+            start += count
+            model, drain, gate, source, bulk, _ = share[0]
+            settings = " ".join(f"{item}={mean_value([values[item] for *_, values in share])}" for item in FINGER_KEYS)
+            merged.append(f"XF{len(merged)} {drain} {gate} {source} {bulk} {model} {settings} m={count} pre_layout=0")
 
     total = sum(len(group) for group in fingers.values())
     text = before + [header] + merged + kept + after

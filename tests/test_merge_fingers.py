@@ -76,3 +76,31 @@ def test_command_fails_on_a_bad_netlist(tmp_path, capsys):
     assert not (tmp_path / "out.spice").exists()
     assert merge_fingers.main([str(EXTRACTED), str(SCHEMATIC), str(tmp_path / "out.spice")]) == 0
     assert (tmp_path / "out.spice").read_text().count("XF") == 4
+
+
+def test_unequal_end_fingers_still_give_one_device_per_instance():
+    text, total, count = merge_fingers.merge(CASES / "merge_end_fingers.spice", CASES / "merge_end_schematic.spice")
+    pairs = [words for words in devices(text) if words[1:5] == ["d", "g", "s", "vss"]]
+    assert total == 10
+    assert len(pairs) == 2
+    assert [words[-2] for words in pairs] == ["m=4", "m=4"]
+
+    # The junctions of every finger survive the merge
+    def total_of(key, lines):
+        return sum(merge_fingers.number(dict(word.split("=") for word in words[6:])[key])
+                   * int(dict(word.split("=") for word in words[6:]).get("m", "1")) for words in lines)
+    assert total_of("ad", pairs) + total_of("as", pairs) == pytest.approx(2 * 1.6e-12 + 14 * 0.95e-12)
+    assert total_of("pd", pairs) + total_of("ps", pairs) == pytest.approx(2 * 10.6e-6 + 14 * 5.38e-6)
+
+    # The end dummies join one line of their own
+    dummies = [words for words in devices(text) if words[1:5] == ["vss"] * 4]
+    assert len(dummies) == 1 and dummies[0][-2] == "m=2"
+    assert count == 3
+
+
+def test_finger_count_against_the_schematic_fails(tmp_path):
+    short = tmp_path / "short.spice"
+    short.write_text("\n".join(line for line in (CASES / "merge_end_fingers.spice").read_text().splitlines()
+                               if not line.startswith("X6 ")) + "\n")
+    with pytest.raises(merge_fingers.BadNetlist, match="7 fingers .* against 8"):
+        merge_fingers.merge(short, CASES / "merge_end_schematic.spice")
