@@ -21,10 +21,6 @@ C {sg13g2_pr/rhigh.sym} 0 -40 0 0 {name=R1 w=1u l=14u model=rhigh body=vss spice
 C {lab_pin.sym} 0 -70 0 0 {name=l3 lab=sw_p}
 C {lab_pin.sym} 0 -10 0 0 {name=l4 lab=vmix}
 T {20 kohm, 40 ns with the coupling cap} 30 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 120 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 90 0 0 {name=l5 lab=sw_p}
-C {lab_pin.sym} 0 150 0 0 {name=l6 lab=vss}
-T {switch node wiring} 30 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=l7 lab=sw_n}
 C {lab_pin.sym} 300 -170 0 0 {name=l8 lab=rf_n}
@@ -33,10 +29,6 @@ C {sg13g2_pr/rhigh.sym} 300 -40 0 0 {name=R2 w=1u l=14u model=rhigh body=vss spi
 C {lab_pin.sym} 300 -70 0 0 {name=l9 lab=sw_n}
 C {lab_pin.sym} 300 -10 0 0 {name=l10 lab=vmix}
 T {20 kohm, 40 ns with the coupling cap} 330 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 120 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 90 0 0 {name=l11 lab=sw_n}
-C {lab_pin.sym} 300 150 0 0 {name=l12 lab=vss}
-T {switch node wiring} 330 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -240 0 0 {name=M1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l13 lab=if_p}
 C {lab_pin.sym} 780 -240 0 0 {name=l14 lab=lo_p}
