@@ -213,6 +213,8 @@ set nmos_y 0.0
 set south_end [stack_buses {vss} {1.5} [expr {$nmos_y - $nmos_ring - 2.0}] -1]
 set channel_end [stack_buses {input middle output} {0.6 0.6 0.6} [expr {$nmos_y + $nmos_ring + 2.0}] 1]
 set pmos_y [expr {$channel_end + 1.7 + $pmos_ring}]
+
+# Raise vdd where the decoupling rows and the damping resistor need more height
 lassign $decoupling width dlength fingers copies
 set row_pitch [expr {double($width) / $fingers + 2.68}]
 set block_bottom [expr {$bus_y(vss) + 1.6}]
@@ -357,7 +359,7 @@ for {set offset [expr {-$half_width + 0.5}]} {$offset < $half_width} {set offset
 }
 
 # Supply buses across the whole cell
-set west_edge [expr {$west_block - 0.5}]
+set west_edge $west_block
 set east_edge [expr {$east_end + 0.5}]
 rect metal3 $west_edge [expr {$bus_y(vss) - 0.75}] $east_edge [expr {$bus_y(vss) + 0.75}]
 rect metal3 $west_edge [expr {$bus_y(vdd) - 0.75}] $east_edge [expr {$bus_y(vdd) + 0.75}]
