@@ -38,21 +38,26 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout doc
 
-# Extract the drawn cells, then merge the equal fingers of each instance into one multiplied device
+# Extract the drawn cells, then merge the fingers of each schematic instance into one device line
 # Magic gives one device per finger, which made the tt chain transient take 24.8 CPU minutes against
-# about 5 merged. Merging equal fingers with m gave the same AC response of the LNA in a trial, and
-# the merge keeps every capacitor and each schematic instance's own mismatch draw.
+# about 4 merged. The merge keeps every extracted capacitor, the junction areas and perimeters of every
+# finger, and one mismatch draw for each schematic instance.
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice layout/merge_fingers.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlists/$*.spice $@
 
-# Run the chain at one corner and print its figures
+# Run the chain at one corner and print its figures, with the elapsed time every 30 s
 sim: netlists layout extracted
-	@echo "Running the chain bench at $(CORNER): a 150 ns transient of the whole receiver, one thread,"
-	@echo "about 5 minutes of CPU at tt with the drawn core. The figures print when it ends."
-	signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1
+	@echo "Running the chain bench at $(CORNER): a 125 ns transient of the whole receiver in its package, one thread,"
+	@echo "about 4 CPU minutes at tt, with $(DRAWN) from their extracted layouts."
+	@echo "cg_db, power_mw, offset_lo_mv, lo_leakage_dbm and vdd_lo_ripple_mv print when it ends."
+	@signoff sim signoff/rxfe.toml chain --corner $(CORNER) -j 1 & job=$$!; seconds=0; \
+	while kill -0 $$job 2>/dev/null; do \
+	  sleep 1; seconds=$$((seconds + 1)); \
+	  if [ $$((seconds % 30)) -eq 0 ]; then echo "  chain at $(CORNER): $$seconds s"; fi; \
+	done; wait $$job
 
 # Measure the chain's IIP3 with two tones at tt beside the model's, and record it, failures too
 linearity: netlists layout extracted
