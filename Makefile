@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout extracted pictures sim linearity test unit signoff datasheet clean
+.PHONY: all netlists layout extracted pictures floorplan sim linearity test unit signoff datasheet clean
 
 all: netlists layout extracted
 
@@ -37,6 +37,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 # Draw the pictures of the drawn cells in doc/
 pictures: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout doc
+
+# Print the wire lengths and loads between the drawn cells in the chain's floor plan
+floorplan: layout
+	$(PYTHON) layout/floorplan.py build/layout
 
 # Extract the drawn cells, then merge the fingers of each schematic instance into one device line
 # Magic gives one device per finger, which made the tt chain transient take 24.8 CPU minutes against
