@@ -7,8 +7,9 @@ set stages {
 }
 set length 0.13
 
-# Decoupling: PMOS width, length and fingers of one copy, copies; damping rppd width and length
-set decoupling {250 1 25 4}
+# Decoupling: PMOS width, length and fingers of one copy, copies of each block; damping rppd width and length
+set decoupling {250 1 25}
+set copies {across 5 damped 3}
 set damping {64 2}
 
 set bus_space 1.2
@@ -129,9 +130,9 @@ proc spine_tap {x y} {
 
 # Block of PMOS capacitor copies in two columns, each in its n-well with a tap below it.
 # Sources, drains and well go to the centre spine, the gate straps to the outer spines.
-proc decoupling_block {prefix left bottom} {
+proc decoupling_block {prefix left bottom copies} {
     global decoupling spine
-    lassign $decoupling width length fingers copies
+    lassign $decoupling width length fingers
     set finger [expr {double($width) / $fingers}]
     set pitch [expr {$length + 0.38}]
     set span [expr {$fingers * $pitch + 0.92}]
@@ -159,7 +160,7 @@ proc decoupling_block {prefix left bottom} {
         }
         set inner [expr {$x - $direction * $span / 2.0}]
         set outer [expr {$x + $direction * $span / 2.0}]
-        rect metal3 [expr {min($outer, $spine(centre))}] [expr {$y - 0.3}] [expr {max($outer, $spine(centre))}] [expr {$y + 0.3}]
+        rect metal3 [expr {min($outer, $spine(centre) - 0.4)}] [expr {$y - 0.3}] [expr {max($outer, $spine(centre) + 0.4)}] [expr {$y + 0.3}]
         square via3 $spine(centre) $y 0.1
 
         # Gate strap out on Metal1 to the outer spine
@@ -177,7 +178,7 @@ proc decoupling_block {prefix left bottom} {
         rect nsc [expr {$strip_west + 0.15}] [expr {$tap_y - 0.15}] [expr {$strip_east - 0.15}] [expr {$tap_y + 0.15}]
         spine_tap $spine(centre) $tap_y
     }
-    set top [expr {$bottom + ($copies / 2) * $row_pitch}]
+    set top [expr {$bottom + (($copies + 1) / 2) * $row_pitch}]
     rect nwell [expr {$spine(outer_west) + 0.8}] [expr {$bottom - 0.5}] [expr {$spine(outer_east) - 0.8}] [expr {$top + 0.3}]
     return [list $spine(outer_east) $top]
 }
@@ -215,10 +216,11 @@ set channel_end [stack_buses {input middle output} {0.6 0.6 0.6} [expr {$nmos_y 
 set pmos_y [expr {$channel_end + 1.7 + $pmos_ring}]
 
 # Raise vdd where the decoupling rows and the damping resistor need more height
-lassign $decoupling width dlength fingers copies
+lassign $decoupling width dlength fingers
 set row_pitch [expr {double($width) / $fingers + 2.68}]
 set block_bottom [expr {$bus_y(vss) + 1.6}]
-set block_top [expr {$block_bottom + ($copies / 2) * $row_pitch}]
+set rows [expr {(max([dict get $copies across], [dict get $copies damped]) + 1) / 2}]
+set block_top [expr {$block_bottom + $rows * $row_pitch}]
 set resistor_end [expr {[lindex $damping 1] / 2.0 + 0.24}]
 set decoupling_vdd [expr {$block_top + 1.0 + 1.43 + $resistor_end}]
 set north_end [stack_buses {vdd} {1.5} [expr {max($pmos_y + $pmos_ring + 2.2, $decoupling_vdd - 0.75)}] 1]
@@ -326,10 +328,11 @@ foreach chain {p n} sign {-1 1} {
 # resistor to the east
 set block_width [expr {2 * ($fingers * ($dlength + 0.38) + 0.92) + 7.0}]
 set west_block [expr {$ring_west - 4.0 - $block_width}]
-lassign [decoupling_block across $west_block $block_bottom] west_end block_top
+lassign [decoupling_block across $west_block $block_bottom [dict get $copies across]] west_end across_top
 array set across [array get spine]
 set east_block [expr {-$ring_west + 4.0}]
-lassign [decoupling_block damped $east_block $block_bottom] east_end block_top
+lassign [decoupling_block damped $east_block $block_bottom [dict get $copies damped]] east_end damped_top
+set block_top [expr {max($across_top, $damped_top)}]
 array set damped [array get spine]
 
 # Damping resistor above the east block, its top end under vdd
