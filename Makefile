@@ -25,7 +25,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Draw each core cell with Magic, then add the resistor markers it leaves out
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/mark_resistors.py
 	@mkdir -p build/layout/$*
 	rm -f build/layout/$*/*.mag build/layout/$*/$*.gds
 	cd build/layout/$* && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \

@@ -129,5 +129,12 @@ let margin_vcmi_amp_mv = vecmin(margin_vcmi_amp_mv)
 
 print margin_cg_mv margin_cs_mv margin_pmos_mv margin_amp_mv margin_switch_mv margin_pair_mv margin_tail_mv margin_cmfb_tail_mv
 print margin_tail_device_mv margin_vcmi_amp_mv
+
+* LNA output common mode against the replica drain, signed
+let cm_error_mv = 1000 * ((v(xrx.lna_p) + v(xrx.lna_n)) / 2 - v(xrx.xbias.rep))
+print cm_error_mv
+let srep_share = v(xrx.xbias.srep) / v(vdd)
+let out_share = v(xrx.lna_p) / v(vdd)
+print srep_share out_share
 print headroom_mv
 .endc

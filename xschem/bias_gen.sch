@@ -93,23 +93,33 @@ C {lab_pin.sym} 1280 300 0 0 {name=l52 lab=vbb}
 C {lab_pin.sym} 1320 330 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1320 300 0 0 {name=l54 lab=vss}
 T {copy of the CMFB amplifier input device} 1340 280 0 0 0.15 0.15 {}
-T {CS branch replica and vbp loop} 1800 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[7:0] w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Quarter-scale LNA replica and vbp loop} 1800 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[12:0] w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 20 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1800 80 0 0 {name=l56 lab=srep}
-T {LNA degeneration unit} 1840 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B,M12C,M12D,M12E,M12F,M12G,M12H l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {LNA degeneration unit, one per PMOS unit} 1840 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B,M12C,M12D,M12E,M12F,M12G,M12H,M12I,M12J,M12K,M12L,M12M l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=rep}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=srep}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
-T {LNA PMOS unit} 1840 180 0 0 0.15 0.15 {}
+T {13 LNA PMOS units, a quarter of the LNA's 52} 1840 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B,M13C,M13D,M13E,M13F,M13G,M13H l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l61 lab=rep}
 C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1820 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=l64 lab=vss}
-T {8 CS units, drain held at 0.35 vdd, 8 instances so that their mismatch moves vbp little} 1840 380 0 0 0.15 0.15 {}
+T {8 CS units, a quarter of the LNA's 32, drain held at 0.35 vdd} 1840 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=M36A,M36B,M36C,M36D,M36E,M36F l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 0 {name=l64a lab=rep}
+C {lab_pin.sym} 2080 400 0 0 {name=l64b lab=vbn}
+C {lab_pin.sym} 2120 430 0 0 {name=l64c lab=cgs}
+C {lab_pin.sym} 2120 400 0 0 {name=l64d lab=vss}
+T {6 CG units, a quarter of the LNA's 24, one instance each so that their mismatch moves vbp little} 2140 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 550 0 0 {name=R5 w=28u l=0.61u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 520 0 0 {name=l64e lab=cgs}
+C {lab_pin.sym} 2100 580 0 0 {name=l64f lab=vss}
+T {8.2 ohm, four times the DC resistance of L_in under the CG} 2140 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 50 0 0 {name=M14 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 80 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 2530 50 0 0 {name=l68 lab=vpr}
