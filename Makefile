@@ -2,7 +2,7 @@
 
 CELLS := lna_balun bias_gen lo_buffer mixer bb_amp
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-DRAWN := lna_balun bias_gen
+DRAWN := lna_balun bias_gen bb_amp
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt

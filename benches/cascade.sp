@@ -28,6 +28,11 @@ itail 0 xrx.xbb.tail_p dc 0 ac 0
 cadc_p bb_p 0 1p
 cadc_n bb_n 0 1p
 
+* Copies of a baseband pair device and a tail device, for their gm/Id
+.include device_copies.inc
+xpair bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
+xtail xrx.xbb.tail_p xrx.xbb.ctl 0 0 copy_nmos w=120u l=0.2u ng=24
+
 .control
 op
 let supply_volts = v(vdd)
@@ -52,11 +57,11 @@ echo "lna_common = $&lna_common" >> cascade.txt
 echo "bb_common = $&bb_common" >> cascade.txt
 
 * Record the gm/Id of a baseband pair device and of a tail device
-let pair_gm = @n.xrx.xbb.xm1.nsg13_lv_nmos[gm]
-let pair_current = @n.xrx.xbb.xm1.nsg13_lv_nmos[ids]
+let pair_gm = @n.xpair.xdevice.nsg13_lv_nmos[gm]
+let pair_current = @n.xpair.xdevice.nsg13_lv_nmos[ids]
 let pair_gm_over_id = pair_gm / pair_current
-let tail_gm = @n.xrx.xbb.xm9.nsg13_lv_nmos[gm]
-let tail_current = @n.xrx.xbb.xm9.nsg13_lv_nmos[ids]
+let tail_gm = @n.xtail.xdevice.nsg13_lv_nmos[gm]
+let tail_current = @n.xtail.xdevice.nsg13_lv_nmos[ids]
 let tail_gm_over_id = tail_gm / tail_current
 echo "pair_gm_over_id = $&pair_gm_over_id" >> cascade.txt
 echo "tail_current = $&tail_current" >> cascade.txt

@@ -12,24 +12,7 @@ rsource 0 rfin 50
 .include static_lo.inc
 
 * Copies of the drawn cells' devices
-* The devices of a drawn cell are renumbered by extraction, so their own operating point can't be
-* read. Each copy is one instance of the same size with its own mismatch draw, held at the real
-* device's terminal voltages, and gives the saturation voltage there.
-.subckt copy_nmos d g s b w=1u l=0.13u ng=1
-edrain dc 0 d 0 1
-egate gc 0 g 0 1
-esource sc 0 s 0 1
-ebulk bc 0 b 0 1
-xdevice dc gc sc bc sg13_lv_nmos w={w} l={l} ng={ng}
-.ends copy_nmos
-
-.subckt copy_pmos d g s b w=1u l=0.13u ng=1
-edrain dc 0 d 0 1
-egate gc 0 g 0 1
-esource sc 0 s 0 1
-ebulk bc 0 b 0 1
-xdevice dc gc sc bc sg13_lv_pmos w={w} l={l} ng={ng}
-.ends copy_pmos
+.include device_copies.inc
 
 * Balun LNA
 xcg xrx.lna_p xrx.vbn rfin 0 copy_nmos w=60u l=0.13u ng=6
@@ -40,6 +23,22 @@ xpmos_n xrx.lna_n xrx.vbp xrx.xlna.sn vdd copy_pmos w=64u l=0.13u ng=8
 * Replica amplifier output devices
 xamp_n xrx.vbp xrx.xbias.oa 0 0 copy_nmos w=16u l=0.5u ng=4
 xamp_p xrx.vbp xrx.xbias.ref35 xrx.xbias.tail vdd copy_pmos w=20u l=0.5u ng=4
+
+* Mixer switches of lo_p
+xswitch_p xrx.if_p xrx.lo_p xrx.xmix.sw_p 0 copy_nmos w=10u l=0.13u ng=2
+xswitch_n xrx.if_n xrx.lo_p xrx.xmix.sw_n 0 copy_nmos w=10u l=0.13u ng=2
+
+* Baseband pair, four instances a side, and the tail devices
+xpair_1 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
+xpair_2 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
+xpair_3 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
+xpair_4 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
+xpair_5 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
+xpair_6 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
+xpair_7 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
+xpair_8 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
+xtail_p xrx.xbb.tail_p xrx.xbb.ctl 0 0 copy_nmos w=120u l=0.2u ng=24
+xtail_n xrx.xbb.tail_n xrx.xbb.ctl 0 0 copy_nmos w=120u l=0.2u ng=24
 
 * vcmi replica and amplifier
 xvcmi_pair xrx.xbias.bd xrx.vcmi xrx.xbias.bt 0 copy_nmos w=10u l=0.4u ng=2
@@ -72,20 +71,20 @@ let margin_amp_mv = vecmin(margin_amp_mv)
 
 * Overdrive of 0.2 V on the conducting switches
 let margin_switch_mv = vector(2)
-let margin_switch_mv[0] = 1000 * (v(vdd) - v(xrx.vmix) - @n.xrx.xmix.xm1.nsg13_lv_nmos[vth] - 0.2)
-let margin_switch_mv[1] = 1000 * (v(vdd) - v(xrx.vmix) - @n.xrx.xmix.xm2.nsg13_lv_nmos[vth] - 0.2)
+let margin_switch_mv[0] = 1000 * (v(vdd) - v(xrx.vmix) - @n.xswitch_p.xdevice.nsg13_lv_nmos[vth] - 0.2)
+let margin_switch_mv[1] = 1000 * (v(vdd) - v(xrx.vmix) - @n.xswitch_n.xdevice.nsg13_lv_nmos[vth] - 0.2)
 let margin_switch_mv = vecmin(margin_switch_mv)
 
 * Baseband pair in saturation
 let margin_pair_mv = vector(8)
-let margin_pair_mv[0] = 1000 * (@n.xrx.xbb.xm1.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm1.nsg13_lv_nmos[vdss])
-let margin_pair_mv[1] = 1000 * (@n.xrx.xbb.xm2.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm2.nsg13_lv_nmos[vdss])
-let margin_pair_mv[2] = 1000 * (@n.xrx.xbb.xm3.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm3.nsg13_lv_nmos[vdss])
-let margin_pair_mv[3] = 1000 * (@n.xrx.xbb.xm4.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm4.nsg13_lv_nmos[vdss])
-let margin_pair_mv[4] = 1000 * (@n.xrx.xbb.xm5.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm5.nsg13_lv_nmos[vdss])
-let margin_pair_mv[5] = 1000 * (@n.xrx.xbb.xm6.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm6.nsg13_lv_nmos[vdss])
-let margin_pair_mv[6] = 1000 * (@n.xrx.xbb.xm7.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm7.nsg13_lv_nmos[vdss])
-let margin_pair_mv[7] = 1000 * (@n.xrx.xbb.xm8.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm8.nsg13_lv_nmos[vdss])
+let margin_pair_mv[0] = 1000 * (v(bb_n) - v(xrx.xbb.tail_p) - @n.xpair_1.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[1] = 1000 * (v(bb_n) - v(xrx.xbb.tail_p) - @n.xpair_2.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[2] = 1000 * (v(bb_n) - v(xrx.xbb.tail_p) - @n.xpair_3.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[3] = 1000 * (v(bb_n) - v(xrx.xbb.tail_p) - @n.xpair_4.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[4] = 1000 * (v(bb_p) - v(xrx.xbb.tail_n) - @n.xpair_5.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[5] = 1000 * (v(bb_p) - v(xrx.xbb.tail_n) - @n.xpair_6.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[6] = 1000 * (v(bb_p) - v(xrx.xbb.tail_n) - @n.xpair_7.xdevice.nsg13_lv_nmos[vdss])
+let margin_pair_mv[7] = 1000 * (v(bb_p) - v(xrx.xbb.tail_n) - @n.xpair_8.xdevice.nsg13_lv_nmos[vdss])
 let margin_pair_mv = vecmin(margin_pair_mv)
 
 * Baseband pair tails at 150 mV
@@ -113,8 +112,8 @@ let headroom_mv = vecmin(headroom_mv)
 
 * Baseband tail devices in saturation
 let margin_tail_device_mv = vector(2)
-let margin_tail_device_mv[0] = 1000 * (@n.xrx.xbb.xm9.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm9.nsg13_lv_nmos[vdss])
-let margin_tail_device_mv[1] = 1000 * (@n.xrx.xbb.xm10.nsg13_lv_nmos[vds] - @n.xrx.xbb.xm10.nsg13_lv_nmos[vdss])
+let margin_tail_device_mv[0] = 1000 * (v(xrx.xbb.tail_p) - @n.xtail_p.xdevice.nsg13_lv_nmos[vdss])
+let margin_tail_device_mv[1] = 1000 * (v(xrx.xbb.tail_n) - @n.xtail_n.xdevice.nsg13_lv_nmos[vdss])
 let margin_tail_device_mv = vecmin(margin_tail_device_mv)
 
 * vcmi replica and amplifier devices in saturation
@@ -133,8 +132,5 @@ print margin_tail_device_mv margin_vcmi_amp_mv
 * LNA output common mode against the replica drain, signed
 let cm_error_mv = 1000 * ((v(xrx.lna_p) + v(xrx.lna_n)) / 2 - v(xrx.xbias.rep))
 print cm_error_mv
-let srep_share = v(xrx.xbias.srep) / v(vdd)
-let out_share = v(xrx.lna_p) / v(vdd)
-print srep_share out_share
 print headroom_mv
 .endc

@@ -29,11 +29,11 @@ C {sg13g2_pr/rhigh.sym} -650 -400 0 0 {name=R2 w=0.5u l=118u model=rhigh body=vs
 C {lab_pin.sym} -650 -430 0 0 {name=l7 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -650 -370 0 0 {name=l8 sig_type=std_logic lab=vcmi}
 T {Pair and loads} -450 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -750 0 0 {name=R3 w=4u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -750 0 0 {name=R3[1:0] w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -780 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 -720 0 0 {name=l10 sig_type=std_logic lab=out_n}
-T {925 ohm, 56 um2 for offset} -70 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 650 -750 0 0 {name=R4 w=4u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {925 ohm, 56 um2 for offset, two halves interdigitated with R4} -70 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 650 -750 0 0 {name=R4[1:0] w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 -780 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 650 -720 0 0 {name=l12 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -450 0 0 {name=M1 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -170,37 +170,3 @@ C {sg13g2_pr/cap_cmim.sym} 2000 350 0 0 {name=C5 model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 2000 320 0 0 {name=l113 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 2000 380 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {1 pF, crossing 25 MHz} 2030 340 0 0 0.2 0.2 {}
-T {Wire loads} -950 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -900 720 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -900 690 0 0 {name=l115 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -900 750 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -750 720 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -750 690 0 0 {name=l117 sig_type=std_logic lab=gn}
-C {lab_pin.sym} -750 750 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 720 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 690 0 0 {name=l119 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} -600 750 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 720 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 690 0 0 {name=l129 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 150 750 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -450 720 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -450 690 0 0 {name=l121 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} -450 750 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 720 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 690 0 0 {name=l123 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -300 750 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -150 720 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -150 690 0 0 {name=l125 sig_type=std_logic lab=ref}
-C {lab_pin.sym} -150 750 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 690 0 0 {name=l127 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 0 750 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 720 0 0 {name=C18 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 690 0 0 {name=l131 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 300 750 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 720 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 450 690 0 0 {name=l133 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 450 750 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 720 0 0 {name=C20 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 690 0 0 {name=l135 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 600 750 0 0 {name=l136 sig_type=std_logic lab=vss}
