@@ -46,13 +46,14 @@ set chains {
 set capacitors {
     {C1 50 in_p  gp}
     {C3 8  out_p cm}
-    {C5 26 ctl   vss}
+    {C5 30 ctl   vss}
     {C4 8  out_n cm}
     {C2 50 in_n  gn}
 }
 
-# Channel buses from the top down, ports first, below the ends of the longest chain segments
-set buses {vdd vss in_p in_n out_p out_n vcmi vbb gp gn tail_p tail_n ctl cm ref ct d1 d2 nd}
+# Channel buses from the top down, below the ends of the longest chain segments. ctl sits between
+# the supplies and d1 away from cm and ctl, because coupling between the CMFB nodes costs phase margin.
+set buses {vdd ctl vss in_p in_n out_p out_n vcmi vbb gp gn tail_p tail_n ref cm ct d2 nd d1}
 set ports {in_p in_n out_p out_n vcmi vbb vdd vss}
 
 set gap 2.0
@@ -77,14 +78,18 @@ set x [transistor_row {M17 M19 M20 M18} $group_start 1.8]
 tap_strip ns [expr {$group_start - 1.0}] $x -6.5 vdd
 rect nwell [expr {$group_start - 1.5}] -7.3 [expr {$x + 0.5}] 6.0
 
+# CMFB NMOS devices next to their loads, because long d1, d2 and nd buses cost phase margin
+set group_start [expr {$x + 3.0}]
+set x [transistor_row {M15 M16 M14 M22 M21} $group_start 1.2]
+tap_strip ps [expr {$group_start - 1.0}] $x -6.5 vss
+
 # Bias, sense and reference chains, then the loads interdigitated
 set x [chain_row $chains [expr {$x + 3.0}]]
 set x [resistor_row $resistors $x]
 
-# NMOS row: the pair in common centroid between the halves of the tails, then the CMFB devices
+# Pair in common centroid between the halves of the tails
 set group_start [expr {$x + 3.0}]
-set nmos_order {M9.1 M10.1 M1 M5 M6 M2 M3 M7 M8 M4 M10.2 M9.2 M15 M16 M14 M21 M22}
-set x [transistor_row $nmos_order $group_start 1.2]
+set x [transistor_row {M9.1 M10.1 M1 M5 M6 M2 M3 M7 M8 M4 M10.2 M9.2} $group_start 1.2]
 tap_strip ps [expr {$group_start - 1.0}] $x -6.5 vss
 
 # Capacitors below the channel, the coupling pair at both ends

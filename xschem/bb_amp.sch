@@ -166,7 +166,7 @@ C {lab_pin.sym} 2320 70 0 0 {name=l109 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2280 100 0 0 {name=l110 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2320 130 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 100 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 350 0 0 {name=C5 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 350 0 0 {name=C5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 320 0 0 {name=l113 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 2000 380 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {1 pF, crossing 25 MHz} 2030 340 0 0 0.2 0.2 {}
+T {1.35 pF, crossing near 19 MHz, leaves room for the drawn wiring} 2030 340 0 0 0.2 0.2 {}
