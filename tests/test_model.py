@@ -142,6 +142,15 @@ def test_netlist_reader_finds_pair_and_loads_of_the_baseband_amplifier():
         (pytest.approx(4), pytest.approx(14)), (pytest.approx(4), pytest.approx(14))]
 
 
+def test_netlist_reader_takes_merged_fingers_and_split_loads_of_the_drawn_amplifier():
+    pair, loads, tails = rxfe_model.baseband_devices((CASES / "model_extracted_netlist.spice").read_text())
+    assert [(device.width_um, device.multiplier, device.area) for device in pair[0]] == [
+        (pytest.approx(5), pytest.approx(2), pytest.approx(4))]
+    assert [(tail.width_um, tail.multiplier) for tail in tails] == [(pytest.approx(5), pytest.approx(24))] * 2
+    assert [len(side) for side in loads] == [2, 2]
+    assert rxfe_model.load_sigma(loads[0]) == pytest.approx(rxfe_model.load_sigma((rxfe_model.Device(4, 14),)), rel=0.05)
+
+
 def test_netlist_reader_refuses_a_missing_cell_or_side():
     text = (CASES / "model_netlist.spice").read_text()
     with pytest.raises(figures.BadData):
