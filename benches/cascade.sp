@@ -31,7 +31,7 @@ cadc_n bb_n 0 1p
 * Copies of a baseband pair device and a tail device, for their gm/Id
 .include device_copies.inc
 xpair bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
-xtail xrx.xbb.tail_p xrx.xbb.ctl 0 0 copy_nmos w=120u l=0.2u ng=24
+xtail xrx.xbb.tail xrx.xbb.ctl 0 0 copy_nmos w=240u l=0.2u ng=48
 
 .control
 op

@@ -28,7 +28,7 @@ xamp_p xrx.vbp xrx.xbias.ref35 xrx.xbias.tail vdd copy_pmos w=20u l=0.5u ng=4
 xswitch_p xrx.if_p xrx.lo_p xrx.xmix.sw_p 0 copy_nmos w=10u l=0.13u ng=2
 xswitch_n xrx.if_n xrx.lo_p xrx.xmix.sw_n 0 copy_nmos w=10u l=0.13u ng=2
 
-* Baseband pair, four instances a side, and the tail devices
+* Baseband pair, four instances a side, and the tail device
 xpair_1 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
 xpair_2 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
 xpair_3 bb_n xrx.xbb.gp xrx.xbb.tail_p 0 copy_nmos w=10u l=0.4u ng=2
@@ -37,8 +37,7 @@ xpair_5 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
 xpair_6 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
 xpair_7 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
 xpair_8 bb_p xrx.xbb.gn xrx.xbb.tail_n 0 copy_nmos w=10u l=0.4u ng=2
-xtail_p xrx.xbb.tail_p xrx.xbb.ctl 0 0 copy_nmos w=120u l=0.2u ng=24
-xtail_n xrx.xbb.tail_n xrx.xbb.ctl 0 0 copy_nmos w=120u l=0.2u ng=24
+xtail xrx.xbb.tail xrx.xbb.ctl 0 0 copy_nmos w=240u l=0.2u ng=48
 
 * vcmi replica and amplifier
 xvcmi_pair xrx.xbias.bd xrx.vcmi xrx.xbias.bt 0 copy_nmos w=10u l=0.4u ng=2
@@ -110,11 +109,8 @@ let headroom_mv = vecmin(headroom_mv)
 
 * Devices that the rules above leave out
 
-* Baseband tail devices in saturation
-let margin_tail_device_mv = vector(2)
-let margin_tail_device_mv[0] = 1000 * (v(xrx.xbb.tail_p) - @n.xtail_p.xdevice.nsg13_lv_nmos[vdss])
-let margin_tail_device_mv[1] = 1000 * (v(xrx.xbb.tail_n) - @n.xtail_n.xdevice.nsg13_lv_nmos[vdss])
-let margin_tail_device_mv = vecmin(margin_tail_device_mv)
+* Baseband tail device in saturation
+let margin_tail_device_mv = 1000 * (v(xrx.xbb.tail) - @n.xtail.xdevice.nsg13_lv_nmos[vdss])
 
 * vcmi replica and amplifier devices in saturation
 let margin_vcmi_amp_mv = vector(6)

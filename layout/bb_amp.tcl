@@ -10,8 +10,7 @@ set transistors {
     {M6  nmos 10  0.4 2  out_p gn   tail_n}
     {M7  nmos 10  0.4 2  out_p gn   tail_n}
     {M8  nmos 10  0.4 2  out_p gn   tail_n}
-    {M9  nmos 120 0.2 24 tail_p ctl vss}
-    {M10 nmos 120 0.2 24 tail_n ctl vss}
+    {M9  nmos 240 0.2 48 tail  ctl  vss}
     {M15 nmos 4   0.5 1  d1    cm   ct}
     {M16 nmos 4   0.5 1  d2    ref  ct}
     {M14 nmos 2   1   1  ct    vbb  vss}
@@ -29,7 +28,8 @@ set resistors {
     {R4_1 rppd 2 14  vdd    out_p}
     {R4_0 rppd 2 14  vdd    out_p}
     {R3_0 rppd 2 14  vdd    out_n}
-    {R9   rppd 4 6.6 tail_p tail_n}
+    {R9   rppd 4 3.15 tail_p tail}
+    {R10  rppd 4 3.15 tail_n tail}
 }
 
 # Folded rhigh chains: width, segment length, segments, and the nets tapped at chain nodes
@@ -53,7 +53,7 @@ set capacitors {
 
 # Channel buses from the top down, below the ends of the longest chain segments. ctl sits between
 # the supplies and d1 away from cm and ctl, because coupling between the CMFB nodes costs phase margin.
-set buses {vdd ctl vss in_p in_n out_p out_n vcmi vbb gp gn tail_p tail_n ref cm ct d2 nd d1}
+set buses {vdd ctl vss in_p in_n out_p out_n vcmi vbb gp gn tail_p tail_n tail ref cm ct d2 nd d1}
 set ports {in_p in_n out_p out_n vcmi vbb vdd vss}
 
 set gap 2.0
@@ -87,9 +87,9 @@ tap_strip ps [expr {$group_start - 1.0}] $x -6.5 vss
 set x [chain_row $chains [expr {$x + 3.0}]]
 set x [resistor_row $resistors $x]
 
-# Pair in common centroid between the halves of the tails
+# Pair in common centroid between the halves of the tail
 set group_start [expr {$x + 3.0}]
-set x [transistor_row {M9.1 M10.1 M1 M5 M6 M2 M3 M7 M8 M4 M10.2 M9.2} $group_start 1.2]
+set x [transistor_row {M9.1 M1 M5 M6 M2 M3 M7 M8 M4 M9.2} $group_start 1.2]
 tap_strip ps [expr {$group_start - 1.0}] $x -6.5 vss
 
 # Capacitors below the channel, the coupling pair at both ends

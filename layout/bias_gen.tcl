@@ -92,7 +92,7 @@ set resistors {
     {R2M rppd 1 13   vdd  srep}
     {R5  rppd 28 0.61 cgs vss}
     {R3  rppd 2 26   vdd  bd}
-    {R4  rppd 2 14.5 bt   vss}
+    {R4  rppd 2 22.5 bt   vss}
 }
 
 # Folded rhigh chains: width, segment length, segments, and the nets tapped at chain

@@ -77,22 +77,20 @@ C {lab_pin.sym} 1070 -480 0 0 {name=l41 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1030 -450 0 0 {name=l42 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1070 -420 0 0 {name=l43 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1070 -450 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M9 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l45 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 280 -200 0 0 {name=l46 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 320 -170 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -200 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.4 mA a side, in saturation under 3 sigma of mismatch at both hot crossings} 240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -200 0 0 {name=M10 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -230 0 0 {name=l49 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 730 -200 0 0 {name=l50 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 770 -170 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 -200 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {same as M9} 690 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 550 -300 0 0 {name=R9 w=4u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 550 -330 0 0 {name=l53 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 550 -270 0 0 {name=l54 sig_type=std_logic lab=tail_n}
-T {445 ohm, gm Rs 0.8 a side for IIP3, no DC} 580 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -100 0 0 {name=M9 l=0.2u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 -130 0 0 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 530 -100 0 0 {name=l46 sig_type=std_logic lab=ctl}
+C {lab_pin.sym} 570 -70 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 570 -100 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {0.8 mA, one tail, its noise and mismatch in common mode} 590 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=R9 w=4u l=3.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -280 0 0 {name=l53 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 300 -220 0 0 {name=l54 sig_type=std_logic lab=tail}
+T {222 ohm, gm Rs 0.8 a side for IIP3} 330 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 -250 0 0 {name=R10 w=4u l=3.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 -280 0 0 {name=l49 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 750 -220 0 0 {name=l50 sig_type=std_logic lab=tail}
+T {same as R9} 780 -260 0 0 0.2 0.2 {}
 T {Common-mode sense and reference} 1350 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 -750 0 0 {name=R5 w=0.5u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -780 0 0 {name=l65 sig_type=std_logic lab=out_p}

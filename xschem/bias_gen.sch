@@ -236,10 +236,10 @@ C {lab_pin.sym} 4980 250 0 0 {name=l142 lab=vcmi}
 C {lab_pin.sym} 5020 280 0 0 {name=l143 lab=bt}
 C {lab_pin.sym} 5020 250 0 0 {name=l144 lab=vss}
 T {copy of a baseband pair device, 100 uA} 5040 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5000 450 0 0 {name=R4 w=2u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 450 0 0 {name=R4 w=2u l=22.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 420 0 0 {name=l145 lab=bt}
 C {lab_pin.sym} 5000 480 0 0 {name=l146 lab=vss}
-T {tail replica, 0.2 V at tt} 5040 430 0 0 0.15 0.15 {}
+T {tail device and source resistor replica, 0.3 V at tt} 5040 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 550 0 0 {name=M20 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 520 0 0 {name=l147 lab=ctail}
 C {lab_pin.sym} 5380 550 0 0 {name=l148 lab=nref}
