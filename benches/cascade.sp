@@ -67,6 +67,10 @@ echo "pair_gm_over_id = $&pair_gm_over_id" >> cascade.txt
 echo "tail_current = $&tail_current" >> cascade.txt
 echo "tail_gm_over_id = $&tail_gm_over_id" >> cascade.txt
 
+* Record the drop of a source resistor
+let source_drop = v(xrx.xbb.tail_p) - v(xrx.xbb.tail)
+echo "source_drop = $&source_drop" >> cascade.txt
+
 * Take the LNA gain and noise with lo_p on
 ac lin 1 2.46g 2.46g
 let lna_out = v(xrx.lna_p) - v(xrx.lna_n)

@@ -81,6 +81,8 @@ class Blocks:
     tail_ohms: float = 0.0
     tail_current: float = 0.0
     tail_gm_over_id: float = 0.0
+    sources: tuple = ()
+    source_drop: float = 0.0
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -95,6 +97,8 @@ class Blocks:
             raise BadData("the baseband pair and loads need devices on both sides")
         if self.tails and min(self.tail_ohms, self.tail_current, self.tail_gm_over_id) <= 0:
             raise BadData("the baseband tail devices need a positive transimpedance, current and gm/Id")
+        if self.sources and self.source_drop <= 0:
+            raise BadData("the baseband source resistors need a positive DC drop")
 
 
 def baseband_gain(blocks, frequency):
@@ -140,8 +144,9 @@ def offset_sigma(blocks):
 
     A pair threshold reaches the output through the gain from the gates, and a pair current factor through
     the same gain over the pair's gm/Id. A load adds its own mismatch times the drop. Each tail device's
-    current mismatch reaches the output through the transimpedance from its tail node. The mixer and the LNA
-    are coupled through capacitors, so only the baseband amplifier adds offset.
+    current mismatch reaches the output through the transimpedance from its tail node. A source resistor's
+    mismatch times its drop acts as a threshold of its side. The mixer and the LNA are coupled through
+    capacitors, so only the baseband amplifier adds offset.
     """
     thresholds, betas = zip(*(side_sigmas(side) for side in blocks.pair))
     loads = [load_sigma(side) for side in blocks.loads]
@@ -153,7 +158,8 @@ def offset_sigma(blocks):
         threshold, beta = side_sigmas((device,))
         current = blocks.tail_current * math.hypot(blocks.tail_gm_over_id * threshold, beta)
         tails += (blocks.tail_ohms * current) ** 2
-    return math.sqrt(referred + factors + relative + tails)
+    sources = sum((blocks.pair_gain * blocks.source_drop * load_sigma((resistor,))) ** 2 for resistor in blocks.sources)
+    return math.sqrt(referred + factors + relative + tails + sources)
 
 
 def iip3_volts(blocks):
@@ -207,8 +213,9 @@ def spice_number(text):
 
 
 def baseband_devices(text, cell="bb_amp"):
-    """Pair instances (drain on out_p or out_n), rppd loads (from vdd to an output) and tail devices (NMOS with the
-    drain on a pair source) of the baseband amplifier."""
+    """Pair instances (drain on out_p or out_n), rppd loads (from vdd to an output), tail devices (NMOS with the
+    drain on a pair source) and source resistors (rppd from one pair source to a net that is not one) of the
+    baseband amplifier."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", text)
     if not body:
         raise BadData(f"the netlist holds no subcircuit {cell}")
@@ -233,13 +240,16 @@ def baseband_devices(text, cell="bb_amp"):
             if other in loads:
                 loads[other].append(size)
         else:
-            others.append((nodes[0], model, size))
+            others.append((nodes[0], model, size, nodes[1]))
     for name, found in (("pair device", pair), ("rppd load", loads)):
         for side, devices in found.items():
             if not devices:
                 raise BadData(f"no {name} on {side} in {cell}")
-    tails = tuple(size for drain, model, size in others if "nmos" in model and drain in sources)
-    return (tuple(pair["out_p"]), tuple(pair["out_n"])), (tuple(loads["out_p"]), tuple(loads["out_n"])), tails
+    tails = tuple(size for drain, model, size, _ in others if "nmos" in model and drain in sources)
+    resistors = tuple(size for drain, model, size, other in others
+                      if model == "rppd" and (drain in sources) != (other in sources))
+    return ((tuple(pair["out_p"]), tuple(pair["out_n"])), (tuple(loads["out_p"]), tuple(loads["out_n"])), tails,
+            resistors)
 
 
 def from_runs(folder, netlist, with_lna=True):
@@ -253,7 +263,12 @@ def from_runs(folder, netlist, with_lna=True):
     supply = Path(netlist)
     if not supply.is_file():
         raise BadData(f"{netlist}: no such file")
-    pair, loads, tails = baseband_devices(supply.read_text(errors="replace"))
+    pair, loads, tails, resistors = baseband_devices(supply.read_text(errors="replace"))
+    source_drop = 0.0
+    if resistors:
+        if "source_drop" not in static:
+            raise BadData(f"{folder / 'cascade.txt'} gives no source_drop for the baseband source resistors")
+        source_drop = static["source_drop"]
 
     # Read the LNA balance over the band
     band = figures.read_table(folder / "lna_band.txt")
@@ -300,4 +315,5 @@ def from_runs(folder, netlist, with_lna=True):
         load_drop=static["supply_volts"] - static["bb_common"], pair=pair, loads=loads,
         mixer_iip3=mixer_iip3, baseband_iip3=baseband_iip3, lna_iip3=lna_iip3,
         pair_gm_over_id=static["pair_gm_over_id"], tails=tails, tail_ohms=static["tail_ohms"],
-        tail_current=static["tail_current"], tail_gm_over_id=static["tail_gm_over_id"])
+        tail_current=static["tail_current"], tail_gm_over_id=static["tail_gm_over_id"],
+        sources=resistors, source_drop=source_drop)

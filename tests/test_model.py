@@ -89,6 +89,20 @@ def test_offset_of_two_tail_devices_adds_their_current_through_the_transimpedanc
         blocks(tails=(tail,), tail_ohms=0.0, tail_current=0.48e-3, tail_gm_over_id=19.0)
 
 
+def test_offset_of_two_source_resistors_adds_their_drop_through_the_pair_gain():
+    # A 4 um by 3.15 um rppd with 89 mV across it, seen through the pair gain of 3.2
+    resistor = rxfe_model.Device(4, 3.15)
+    relative = math.sqrt((0.015 / math.sqrt(12.6)) ** 2 + (0.01 / math.sqrt(3.15) / 4) ** 2 + (0.01 / 2 / 3.15) ** 2)
+    each = 3.2 * 0.089 * relative
+    plain = rxfe_model.offset_sigma(blocks())
+    found = rxfe_model.offset_sigma(blocks(sources=(resistor, resistor), source_drop=0.089))
+    print("source part", each, "offset", found, "without sources", plain)
+    assert each == pytest.approx(1.4e-3, rel=0.05)
+    assert found == pytest.approx(math.sqrt(plain ** 2 + 2 * each ** 2), rel=1e-9)
+    with pytest.raises(figures.BadData):
+        blocks(sources=(resistor,), source_drop=0.0)
+
+
 def test_offset_of_four_equal_devices_a_side_halves_their_part():
     four = (ONE,) * 4
     alone = rxfe_model.side_sigmas((ONE,))
@@ -133,7 +147,8 @@ def test_blocks_refuse_a_missing_side_or_a_bad_parameter():
 # Netlist reader
 
 def test_netlist_reader_finds_pair_and_loads_of_the_baseband_amplifier():
-    pair, loads, tails = rxfe_model.baseband_devices((CASES / "model_netlist.spice").read_text())
+    pair, loads, tails, resistors = rxfe_model.baseband_devices((CASES / "model_netlist.spice").read_text())
+    assert resistors == ()
     assert [(tail.width_um, tail.length_um) for tail in tails] == [(pytest.approx(240), pytest.approx(0.2))]
     assert [device.width_um for device in pair[0]] == [pytest.approx(20)]
     assert [device.width_um for device in pair[1]] == [pytest.approx(10), pytest.approx(10)]
@@ -142,11 +157,13 @@ def test_netlist_reader_finds_pair_and_loads_of_the_baseband_amplifier():
         (pytest.approx(4), pytest.approx(14)), (pytest.approx(4), pytest.approx(14))]
 
 
-def test_netlist_reader_takes_merged_fingers_and_split_loads_of_the_drawn_amplifier():
-    pair, loads, tails = rxfe_model.baseband_devices((CASES / "model_extracted_netlist.spice").read_text())
+def test_netlist_reader_takes_merged_fingers_split_loads_and_source_resistors_of_the_drawn_amplifier():
+    pair, loads, tails, resistors = rxfe_model.baseband_devices((CASES / "model_extracted_netlist.spice").read_text())
     assert [(device.width_um, device.multiplier, device.area) for device in pair[0]] == [
         (pytest.approx(5), pytest.approx(2), pytest.approx(4))]
-    assert [(tail.width_um, tail.multiplier) for tail in tails] == [(pytest.approx(5), pytest.approx(24))] * 2
+    # The one tail's drain is on neither pair source, so it adds no differential offset
+    assert tails == ()
+    assert [(resistor.width_um, resistor.length_um) for resistor in resistors] == [(pytest.approx(4), pytest.approx(3.15))] * 2
     assert [len(side) for side in loads] == [2, 2]
     assert rxfe_model.load_sigma(loads[0]) == pytest.approx(rxfe_model.load_sigma((rxfe_model.Device(4, 14),)), rel=0.05)
 
@@ -365,6 +382,16 @@ def test_block_runs_without_the_lna_tones_give_no_intercept(tmp_path):
     assert "cg_db" in rxfe_model.model_figures(found)
     with pytest.raises(figures.BadData):
         rxfe_model.iip3_volts(found)
+
+
+def test_block_runs_take_the_source_drop_of_the_drawn_amplifier_or_refuse_without_it(tmp_path):
+    write_runs(tmp_path)
+    with pytest.raises(figures.BadData):
+        rxfe_model.from_runs(tmp_path, CASES / "model_extracted_netlist.spice")
+    with open(tmp_path / "cascade.txt", "a") as values:
+        values.write("source_drop = 0.089\n")
+    found = rxfe_model.from_runs(tmp_path, CASES / "model_extracted_netlist.spice")
+    assert (found.source_drop, len(found.sources), found.tails) == (0.089, 2, ())
 
 
 @pytest.mark.parametrize("name", ["cascade.txt", "mixer.txt", "lna_band.txt", "baseband_sweep.txt", "mixer_tran.txt",
