@@ -98,7 +98,8 @@ set resistors {
 # Folded rhigh chains: width, segment length, segments, and the nets tapped at chain
 # nodes; LVS joins the segments between taps into the schematic's resistors
 set chains {
-    {0.5 9  20 {0 vss 4 ref20 5 vmix 7 ref35 10 ref50 13 ref65 20 vdd}}
+    {0.5 9  20 {0 vss 4 ref20 7 ref35 10 ref50 13 ref65 20 vdd}}
+    {0.5 22.5 8 {0 vss 2 vmix 8 vdd}}
     {0.5 18 21 {0 bd 6 bds 21 vss}}
     {0.5 18 10 {0 cd 10 cf}}
 }

@@ -153,7 +153,7 @@ C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 3200 220 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 3200 280 0 0 {name=l92 lab=vbp}
 T {1 pF, vbp pole with the LNA decoupling} 3240 230 0 0 0.15 0.15 {}
-T {divider: ref20 0.2, vmix 0.25, ref35 0.35, ref50 0.5 and ref65 0.65 of vdd} 3600 -60 0 0 0.3 0.3 {}
+T {reference divider: ref20 0.2, ref35 0.35, ref50 0.5 and ref65 0.65 of vdd} 3600 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3600 100 0 0 {name=R10 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 70 0 0 {name=l93 lab=dv1}
 C {lab_pin.sym} 3600 130 0 0 {name=l94 lab=vss}
@@ -168,11 +168,11 @@ C {sg13g2_pr/rhigh.sym} 3960 100 0 0 {name=R13 w=0.5u l=9u model=rhigh body=vss 
 C {lab_pin.sym} 3960 70 0 0 {name=l99 lab=ref20}
 C {lab_pin.sym} 3960 130 0 0 {name=l100 lab=dv3}
 C {sg13g2_pr/rhigh.sym} 4080 100 0 0 {name=R14 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4080 70 0 0 {name=l101 lab=vmix}
+C {lab_pin.sym} 4080 70 0 0 {name=l101 lab=dv5}
 C {lab_pin.sym} 4080 130 0 0 {name=l102 lab=ref20}
 C {sg13g2_pr/rhigh.sym} 4200 100 0 0 {name=R15 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 70 0 0 {name=l103 lab=dv6}
-C {lab_pin.sym} 4200 130 0 0 {name=l104 lab=vmix}
+C {lab_pin.sym} 4200 130 0 0 {name=l104 lab=dv5}
 C {sg13g2_pr/rhigh.sym} 4320 100 0 0 {name=R16 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4320 70 0 0 {name=l105 lab=ref35}
 C {lab_pin.sym} 4320 130 0 0 {name=l106 lab=dv6}
@@ -219,6 +219,14 @@ C {sg13g2_pr/cap_cmim.sym} 3600 600 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 3600 570 0 0 {name=l133 lab=vmix}
 C {lab_pin.sym} 3600 630 0 0 {name=l134 lab=vss}
 T {holds vmix against LO feedthrough} 3640 580 0 0 0.15 0.15 {}
+T {vmix divider} 3600 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 3600 950 0 0 {name=R38 w=0.5u l=45u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 920 0 0 {name=l139a lab=vmix}
+C {lab_pin.sym} 3600 980 0 0 {name=l139b lab=vss}
+T {0.25 vdd, 2.2 uA. vmix has a divider of its own, because at power-up the baseband coupling capacitors charge through vmix for microseconds, and on the reference divider that drags ref35 and with it the LNA common mode} 3640 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 3900 950 0 0 {name=R39 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3900 920 0 0 {name=l139c lab=vdd}
+C {lab_pin.sym} 3900 980 0 0 {name=l139d lab=vmix}
 C {sg13g2_pr/cap_cmim.sym} 3900 600 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 570 0 0 {name=l135 lab=ref35}
 C {lab_pin.sym} 3900 630 0 0 {name=l136 lab=vss}
