@@ -51,8 +51,7 @@ set capacitors {
     {C2 50 in_n  gn}
 }
 
-# Channel buses from the top down, below the ends of the longest chain segments. ctl sits between
-# the supplies and d1 away from cm and ctl, because coupling between the CMFB nodes costs phase margin.
+# Channel buses from the top down, below the ends of the longest chain segments
 set buses {vdd ctl vss in_p in_n out_p out_n vcmi vbb gp gn tail_p tail_n tail ref cm ct d2 nd d1}
 set ports {in_p in_n out_p out_n vcmi vbb vdd vss}
 
