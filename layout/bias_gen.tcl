@@ -42,7 +42,7 @@ set transistors {
     {M19  nmos 10   0.4  2  bd    vcmi  bt}
     {M21  nmos 16   0.5  4  ob    bds   ctail}
     {M22  nmos 16   0.5  4  vcmi  ref50 ctail}
-    {M30  nmos 20   0.5  4  pd    ref65 cst}
+    {M30  nmos 20   0.5  4  pd    ref70 cst}
     {M31  nmos 20   0.5  4  vdd   srep  cst}
     {M10  pmos 10   0.5  5  vbb   vpr   vdd}
     {M14  pmos 6    0.5  3  tail  vpr   vdd}
@@ -98,7 +98,7 @@ set resistors {
 # Folded rhigh chains: width, segment length, segments, and the nets tapped at chain
 # nodes; LVS joins the segments between taps into the schematic's resistors
 set chains {
-    {0.5 9  20 {0 vss 4 ref20 7 ref35 10 ref50 13 ref65 20 vdd}}
+    {0.5 9  20 {0 vss 4 ref20 7 ref35 10 ref50 14 ref70 20 vdd}}
     {0.5 22.5 8 {0 vss 2 vmix 8 vdd}}
     {0.5 18 21 {0 bd 6 bds 21 vss}}
     {0.5 18 10 {0 cd 10 cf}}
@@ -117,7 +117,7 @@ set capacitors {
 }
 
 # Channel buses from the top down; ports first
-set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep cgs tail oa ref20 ref35 ref50 ref65 ctail bd bds bt ob cd cf ctl pd cst}
+set buses {vdd vss vbn vbp vmix vcmi vbb nref vpr nrs su srep rep cgs tail oa ref20 ref35 ref50 ref70 ctail bd bds bt ob cd cf ctl pd cst}
 set ports {vbn vbp vmix vcmi vbb vdd vss}
 
 set gap 2.0

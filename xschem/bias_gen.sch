@@ -153,7 +153,7 @@ C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 3200 220 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 3200 280 0 0 {name=l92 lab=vbp}
 T {1 pF, vbp pole with the LNA decoupling} 3240 230 0 0 0.15 0.15 {}
-T {reference divider: ref20 0.2, ref35 0.35, ref50 0.5 and ref65 0.65 of vdd} 3600 -60 0 0 0.3 0.3 {}
+T {reference divider: ref20 0.2, ref35 0.35, ref50 0.5 and ref70 0.7 of vdd} 3600 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3600 100 0 0 {name=R10 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 70 0 0 {name=l93 lab=dv1}
 C {lab_pin.sym} 3600 130 0 0 {name=l94 lab=vss}
@@ -192,14 +192,14 @@ C {sg13g2_pr/rhigh.sym} 3720 300 0 0 {name=R21 w=0.5u l=9u model=rhigh body=vss 
 C {lab_pin.sym} 3720 270 0 0 {name=l115 lab=ref60}
 C {lab_pin.sym} 3720 330 0 0 {name=l116 lab=dv11}
 C {sg13g2_pr/rhigh.sym} 3840 300 0 0 {name=R22 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3840 270 0 0 {name=l117 lab=ref65}
+C {lab_pin.sym} 3840 270 0 0 {name=l117 lab=dv13}
 C {lab_pin.sym} 3840 330 0 0 {name=l118 lab=ref60}
 C {sg13g2_pr/rhigh.sym} 3960 300 0 0 {name=R23 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3960 270 0 0 {name=l119 lab=dv14}
-C {lab_pin.sym} 3960 330 0 0 {name=l120 lab=ref65}
+C {lab_pin.sym} 3960 270 0 0 {name=l119 lab=ref70}
+C {lab_pin.sym} 3960 330 0 0 {name=l120 lab=dv13}
 C {sg13g2_pr/rhigh.sym} 4080 300 0 0 {name=R24 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4080 270 0 0 {name=l121 lab=dv15}
-C {lab_pin.sym} 4080 330 0 0 {name=l122 lab=dv14}
+C {lab_pin.sym} 4080 330 0 0 {name=l122 lab=ref70}
 C {sg13g2_pr/rhigh.sym} 4200 300 0 0 {name=R25 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 270 0 0 {name=l123 lab=dv16}
 C {lab_pin.sym} 4200 330 0 0 {name=l124 lab=dv15}
@@ -353,10 +353,10 @@ C {lab_pin.sym} 2120 700 0 0 {name=l245 lab=vdd}
 T {copies the srep excess into cd} 2140 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M30 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l246 lab=pd}
-C {lab_pin.sym} 1780 900 0 0 {name=l247 lab=ref65}
+C {lab_pin.sym} 1780 900 0 0 {name=l247 lab=ref70}
 C {lab_pin.sym} 1820 930 0 0 {name=l248 lab=cst}
 C {lab_pin.sym} 1820 900 0 0 {name=l249 lab=vss}
-T {0.65 vdd, PMOS sources kept 60 mV beyond their rule at fast-hot} 1840 880 0 0 0.15 0.15 {}
+T {0.7 vdd. With the outputs held at 0.35 vdd by the replica, 0.65 vdd left the PMOS sources no margin under mismatch with fast devices hot at the low supply} 1840 880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M31 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l250 lab=vdd}
 C {lab_pin.sym} 2080 900 0 0 {name=l251 lab=srep}
