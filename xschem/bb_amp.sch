@@ -29,11 +29,11 @@ C {sg13g2_pr/rhigh.sym} -650 -400 0 0 {name=R2 w=0.5u l=118u model=rhigh body=vs
 C {lab_pin.sym} -650 -430 0 0 {name=l7 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -650 -370 0 0 {name=l8 sig_type=std_logic lab=vcmi}
 T {Pair and loads} -450 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -750 0 0 {name=R3 w=4u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -750 0 0 {name=R3[1:0] w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -780 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 -720 0 0 {name=l10 sig_type=std_logic lab=out_n}
-T {925 ohm, 56 um2 for offset} -70 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 650 -750 0 0 {name=R4 w=4u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {925 ohm, 56 um2 for offset, two halves interdigitated with R4} -70 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 650 -750 0 0 {name=R4[1:0] w=2u l=14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 -780 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 650 -720 0 0 {name=l12 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -450 0 0 {name=M1 l=0.4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -77,22 +77,20 @@ C {lab_pin.sym} 1070 -480 0 0 {name=l41 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1030 -450 0 0 {name=l42 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1070 -420 0 0 {name=l43 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 1070 -450 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M9 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l45 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 280 -200 0 0 {name=l46 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 320 -170 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -200 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.4 mA a side, in saturation under 3 sigma of mismatch at both hot crossings} 240 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -200 0 0 {name=M10 l=0.2u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -230 0 0 {name=l49 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 730 -200 0 0 {name=l50 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 770 -170 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 770 -200 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {same as M9} 690 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 550 -300 0 0 {name=R9 w=4u l=6.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 550 -330 0 0 {name=l53 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} 550 -270 0 0 {name=l54 sig_type=std_logic lab=tail_n}
-T {445 ohm, gm Rs 0.8 a side for IIP3, no DC} 580 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -100 0 0 {name=M9 l=0.2u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 -130 0 0 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 530 -100 0 0 {name=l46 sig_type=std_logic lab=ctl}
+C {lab_pin.sym} 570 -70 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 570 -100 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {0.8 mA, one tail, its noise and mismatch in common mode} 590 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=R9 w=4u l=3.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -280 0 0 {name=l53 sig_type=std_logic lab=tail_p}
+C {lab_pin.sym} 300 -220 0 0 {name=l54 sig_type=std_logic lab=tail}
+T {222 ohm, gm Rs 0.8 a side for IIP3} 330 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 -250 0 0 {name=R10 w=4u l=3.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 -280 0 0 {name=l49 sig_type=std_logic lab=tail_n}
+C {lab_pin.sym} 750 -220 0 0 {name=l50 sig_type=std_logic lab=tail}
+T {same as R9} 780 -260 0 0 0.2 0.2 {}
 T {Common-mode sense and reference} 1350 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 -750 0 0 {name=R5 w=0.5u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -780 0 0 {name=l65 sig_type=std_logic lab=out_p}
@@ -166,41 +164,7 @@ C {lab_pin.sym} 2320 70 0 0 {name=l109 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2280 100 0 0 {name=l110 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 2320 130 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 100 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 350 0 0 {name=C5 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 350 0 0 {name=C5 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 320 0 0 {name=l113 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 2000 380 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {1 pF, crossing 25 MHz} 2030 340 0 0 0.2 0.2 {}
-T {Wire loads} -950 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -900 720 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -900 690 0 0 {name=l115 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -900 750 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -750 720 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -750 690 0 0 {name=l117 sig_type=std_logic lab=gn}
-C {lab_pin.sym} -750 750 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 720 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 690 0 0 {name=l119 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} -600 750 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 720 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 690 0 0 {name=l129 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} 150 750 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -450 720 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -450 690 0 0 {name=l121 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} -450 750 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 720 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 690 0 0 {name=l123 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -300 750 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -150 720 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -150 690 0 0 {name=l125 sig_type=std_logic lab=ref}
-C {lab_pin.sym} -150 750 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 720 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 690 0 0 {name=l127 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 0 750 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 720 0 0 {name=C18 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 690 0 0 {name=l131 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 300 750 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 720 0 0 {name=C19 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 450 690 0 0 {name=l133 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 450 750 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 720 0 0 {name=C20 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 690 0 0 {name=l135 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 600 750 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {1.35 pF, crossing near 19 MHz, leaves room for the drawn wiring} 2030 340 0 0 0.2 0.2 {}

@@ -93,23 +93,33 @@ C {lab_pin.sym} 1280 300 0 0 {name=l52 lab=vbb}
 C {lab_pin.sym} 1320 330 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1320 300 0 0 {name=l54 lab=vss}
 T {copy of the CMFB amplifier input device} 1340 280 0 0 0.15 0.15 {}
-T {CS branch replica and vbp loop} 1800 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[7:0] w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Quarter-scale LNA replica and vbp loop} 1800 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1800 50 0 0 {name=R2[12:0] w=1u l=13u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 20 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1800 80 0 0 {name=l56 lab=srep}
-T {LNA degeneration unit} 1840 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B,M12C,M12D,M12E,M12F,M12G,M12H l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {LNA degeneration unit, one per PMOS unit} 1840 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M12A,M12B,M12C,M12D,M12E,M12F,M12G,M12H,M12I,M12J,M12K,M12L,M12M l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l57 lab=rep}
 C {lab_pin.sym} 1780 200 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1820 170 0 0 {name=l59 lab=srep}
 C {lab_pin.sym} 1820 200 0 0 {name=l60 lab=vdd}
-T {LNA PMOS unit} 1840 180 0 0 0.15 0.15 {}
+T {13 LNA PMOS units, a quarter of the LNA's 52} 1840 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M13A,M13B,M13C,M13D,M13E,M13F,M13G,M13H l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l61 lab=rep}
 C {lab_pin.sym} 1780 400 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1820 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 400 0 0 {name=l64 lab=vss}
-T {8 CS units, drain held at 0.35 vdd, 8 instances so that their mismatch moves vbp little} 1840 380 0 0 0.15 0.15 {}
+T {8 CS units, a quarter of the LNA's 32, drain held at 0.35 vdd} 1840 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=M36A,M36B,M36C,M36D,M36E,M36F l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 0 {name=l64a lab=rep}
+C {lab_pin.sym} 2080 400 0 0 {name=l64b lab=vbn}
+C {lab_pin.sym} 2120 430 0 0 {name=l64c lab=cgs}
+C {lab_pin.sym} 2120 400 0 0 {name=l64d lab=vss}
+T {6 CG units, a quarter of the LNA's 24, one instance each so that their mismatch moves vbp little} 2140 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 550 0 0 {name=R5 w=28u l=0.61u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 520 0 0 {name=l64e lab=cgs}
+C {lab_pin.sym} 2100 580 0 0 {name=l64f lab=vss}
+T {8.2 ohm, four times the DC resistance of L_in under the CG} 2140 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 50 0 0 {name=M14 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 80 0 0 {name=l67 lab=tail}
 C {lab_pin.sym} 2530 50 0 0 {name=l68 lab=vpr}
@@ -143,7 +153,7 @@ C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 3200 220 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 3200 280 0 0 {name=l92 lab=vbp}
 T {1 pF, vbp pole with the LNA decoupling} 3240 230 0 0 0.15 0.15 {}
-T {divider: ref20 0.2, vmix 0.25, ref35 0.35, ref50 0.5 and ref65 0.65 of vdd} 3600 -60 0 0 0.3 0.3 {}
+T {reference divider: ref20 0.2, ref35 0.35, ref50 0.5 and ref70 0.7 of vdd} 3600 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3600 100 0 0 {name=R10 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 70 0 0 {name=l93 lab=dv1}
 C {lab_pin.sym} 3600 130 0 0 {name=l94 lab=vss}
@@ -158,11 +168,11 @@ C {sg13g2_pr/rhigh.sym} 3960 100 0 0 {name=R13 w=0.5u l=9u model=rhigh body=vss 
 C {lab_pin.sym} 3960 70 0 0 {name=l99 lab=ref20}
 C {lab_pin.sym} 3960 130 0 0 {name=l100 lab=dv3}
 C {sg13g2_pr/rhigh.sym} 4080 100 0 0 {name=R14 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4080 70 0 0 {name=l101 lab=vmix}
+C {lab_pin.sym} 4080 70 0 0 {name=l101 lab=dv5}
 C {lab_pin.sym} 4080 130 0 0 {name=l102 lab=ref20}
 C {sg13g2_pr/rhigh.sym} 4200 100 0 0 {name=R15 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 70 0 0 {name=l103 lab=dv6}
-C {lab_pin.sym} 4200 130 0 0 {name=l104 lab=vmix}
+C {lab_pin.sym} 4200 130 0 0 {name=l104 lab=dv5}
 C {sg13g2_pr/rhigh.sym} 4320 100 0 0 {name=R16 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4320 70 0 0 {name=l105 lab=ref35}
 C {lab_pin.sym} 4320 130 0 0 {name=l106 lab=dv6}
@@ -182,14 +192,14 @@ C {sg13g2_pr/rhigh.sym} 3720 300 0 0 {name=R21 w=0.5u l=9u model=rhigh body=vss 
 C {lab_pin.sym} 3720 270 0 0 {name=l115 lab=ref60}
 C {lab_pin.sym} 3720 330 0 0 {name=l116 lab=dv11}
 C {sg13g2_pr/rhigh.sym} 3840 300 0 0 {name=R22 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3840 270 0 0 {name=l117 lab=ref65}
+C {lab_pin.sym} 3840 270 0 0 {name=l117 lab=dv13}
 C {lab_pin.sym} 3840 330 0 0 {name=l118 lab=ref60}
 C {sg13g2_pr/rhigh.sym} 3960 300 0 0 {name=R23 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3960 270 0 0 {name=l119 lab=dv14}
-C {lab_pin.sym} 3960 330 0 0 {name=l120 lab=ref65}
+C {lab_pin.sym} 3960 270 0 0 {name=l119 lab=ref70}
+C {lab_pin.sym} 3960 330 0 0 {name=l120 lab=dv13}
 C {sg13g2_pr/rhigh.sym} 4080 300 0 0 {name=R24 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4080 270 0 0 {name=l121 lab=dv15}
-C {lab_pin.sym} 4080 330 0 0 {name=l122 lab=dv14}
+C {lab_pin.sym} 4080 330 0 0 {name=l122 lab=ref70}
 C {sg13g2_pr/rhigh.sym} 4200 300 0 0 {name=R25 w=0.5u l=9u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 270 0 0 {name=l123 lab=dv16}
 C {lab_pin.sym} 4200 330 0 0 {name=l124 lab=dv15}
@@ -209,6 +219,14 @@ C {sg13g2_pr/cap_cmim.sym} 3600 600 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 3600 570 0 0 {name=l133 lab=vmix}
 C {lab_pin.sym} 3600 630 0 0 {name=l134 lab=vss}
 T {holds vmix against LO feedthrough} 3640 580 0 0 0.15 0.15 {}
+T {vmix divider} 3600 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 3600 950 0 0 {name=R38 w=0.5u l=45u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 920 0 0 {name=l139a lab=vmix}
+C {lab_pin.sym} 3600 980 0 0 {name=l139b lab=vss}
+T {0.25 vdd, 2.2 uA. vmix has a divider of its own, because at power-up the baseband coupling capacitors charge through vmix for microseconds, and on the reference divider that drags ref35 and with it the LNA common mode} 3640 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 3900 950 0 0 {name=R39 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3900 920 0 0 {name=l139c lab=vdd}
+C {lab_pin.sym} 3900 980 0 0 {name=l139d lab=vmix}
 C {sg13g2_pr/cap_cmim.sym} 3900 600 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 3900 570 0 0 {name=l135 lab=ref35}
 C {lab_pin.sym} 3900 630 0 0 {name=l136 lab=vss}
@@ -226,10 +244,10 @@ C {lab_pin.sym} 4980 250 0 0 {name=l142 lab=vcmi}
 C {lab_pin.sym} 5020 280 0 0 {name=l143 lab=bt}
 C {lab_pin.sym} 5020 250 0 0 {name=l144 lab=vss}
 T {copy of a baseband pair device, 100 uA} 5040 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5000 450 0 0 {name=R4 w=2u l=14.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 450 0 0 {name=R4 w=2u l=22.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 420 0 0 {name=l145 lab=bt}
 C {lab_pin.sym} 5000 480 0 0 {name=l146 lab=vss}
-T {tail replica, 0.2 V at tt} 5040 430 0 0 0.15 0.15 {}
+T {tail device and source resistor replica, 0.3 V at tt} 5040 430 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 550 0 0 {name=M20 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 520 0 0 {name=l147 lab=ctail}
 C {lab_pin.sym} 5380 550 0 0 {name=l148 lab=nref}
@@ -335,10 +353,10 @@ C {lab_pin.sym} 2120 700 0 0 {name=l245 lab=vdd}
 T {copies the srep excess into cd} 2140 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M30 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l246 lab=pd}
-C {lab_pin.sym} 1780 900 0 0 {name=l247 lab=ref65}
+C {lab_pin.sym} 1780 900 0 0 {name=l247 lab=ref70}
 C {lab_pin.sym} 1820 930 0 0 {name=l248 lab=cst}
 C {lab_pin.sym} 1820 900 0 0 {name=l249 lab=vss}
-T {0.65 vdd, PMOS sources kept 60 mV beyond their rule at fast-hot} 1840 880 0 0 0.15 0.15 {}
+T {0.7 vdd. With the outputs held at 0.35 vdd by the replica, 0.65 vdd left the PMOS sources no margin under mismatch with fast devices hot at the low supply} 1840 880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=M31 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l250 lab=vdd}
 C {lab_pin.sym} 2080 900 0 0 {name=l251 lab=srep}
