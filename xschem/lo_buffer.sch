@@ -35,10 +35,6 @@ C {lab_pin.sym} 480 -100 0 0 {name=l14 lab=mid_p}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=vss}
 T {two switch gates, 35 fF, and wiring} 610 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 60 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 30 0 0 {name=l17 lab=mid_p}
-C {lab_pin.sym} 300 90 0 0 {name=l18 lab=vss}
-T {stage wiring} 330 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M5 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -20 120 0 0 {name=l20 lab=lo_in_n}
@@ -63,7 +59,20 @@ C {lab_pin.sym} 480 260 0 0 {name=l32 lab=mid_n}
 C {lab_pin.sym} 520 290 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 520 260 0 1 {name=l34 lab=vss}
 T {two switch gates, 35 fF, and wiring} 610 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 420 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 390 0 0 {name=l35 lab=mid_n}
-C {lab_pin.sym} 300 450 0 0 {name=l36 lab=vss}
-T {stage wiring} 330 410 0 0 0.2 0.2 {}
+T {Decoupling of vdd_lo to vss_lo, 25 pF of PMOS in its n-well (no thin-oxide NMOS, which leaks 5 times more through its gate)} -400 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M9 l=1u w=250u ng=25 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} -20 700 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 20 730 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 20 700 0 1 {name=l40 lab=vdd}
+T {12.5 pF straight across, holds the LO harmonics; L = 1 um because the channel's own RC (R_sq C_ox L^2 / 12, about 15 ps) puts its corner near 10 GHz, against 2.6 GHz at 2 um, which would void much of the capacitor at 4.88 GHz, and the PSP model does not show it} 40 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M10 l=1u w=250u ng=25 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l41 lab=damp}
+C {lab_pin.sym} 480 700 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 520 730 0 1 {name=l43 lab=damp}
+C {lab_pin.sym} 520 700 0 1 {name=l44 lab=damp}
+T {12.5 pF behind R9, damps the loop of the two LO bond wires; L = 1 um for the same channel RC} 540 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=R9 w=64u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 670 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1000 730 0 0 {name=l46 lab=damp}
+T {9.2 ohm, near the 8.9 ohm characteristic impedance of the 2 nH, 0.4 ohm bond-wire loop around 25 pF (712 MHz, Q 22 undamped)} 1040 680 0 0 0.15 0.15 {}
