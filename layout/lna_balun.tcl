@@ -30,6 +30,7 @@ set vbn_decoupling {40 4}
 set vbp_decoupling 50
 set tuning_unit {3 6}
 set trim_cap 5
+set vdd_decoupling {70 63.8}
 
 set bus_space 1.2
 
@@ -227,6 +228,37 @@ proc plate_stack {x y target} {
     riser $x [expr {$y + ($target > $y ? -0.3 : 0.3)}] $target 0.3
 }
 
+# Wide MIM between two Metal3 straps: the bottom plate to the strap at y_low, the top plate to the
+# strap at y_high, each through a row of via stacks across the whole plate for a small series resistance
+proc strap_capacitor {name width length x y_low y_high pitch} {
+    set bottom_edge [expr {$y_low + 2.6}]
+    set top_edge [expr {$bottom_edge + $length}]
+    if {$top_edge > $y_high - 2.6 + 0.001} {
+        error "$name: $length um does not fit between the straps at $y_low and $y_high"
+    }
+    place cap_cmim $name $x [expr {($bottom_edge + $top_edge) / 2.0}] w $width l $length wmax 75 lmax 75
+    set half [expr {$width / 2.0}]
+    set count [expr {int(($width - 3.0) / $pitch) + 1}]
+    set first [expr {$x - ($count - 1) * $pitch / 2.0}]
+
+    # Top plate out on TopMetal1 over its whole width, down through TopVia1 to a Metal5 strip
+    rect metal6 [expr {$x - $half + 0.5}] [expr {$top_edge - 1.5}] [expr {$x + $half - 0.5}] [expr {$y_high + 0.8}]
+    rect metal5 [expr {$first - 0.6}] [expr {$y_high - 0.6}] [expr {$first + ($count - 1) * $pitch + 0.6}] [expr {$y_high + 0.6}]
+
+    # Bottom plate out on a Metal5 tab over its whole width
+    rect metal5 [expr {$x - $half}] [expr {$bottom_edge - 0.6 + 0.5}] [expr {$x + $half}] [expr {$y_low - 0.6}]
+    for {set i 0} {$i < $count} {incr i} {
+        set cx [expr {$first + $i * $pitch}]
+        square via5 $cx $y_high 0.31
+        foreach y [list $y_high $y_low] {
+            square metal4 $cx $y 0.3
+            square metal3 $cx $y 0.3
+            square via4 $cx $y 0.1
+            square via3 $cx $y 0.1
+        }
+    }
+}
+
 # Vertical resistor with Metal2 risers from both ends
 proc resistor {type name width length x y top_target bottom_target} {
     place $type $name $x $y w $width l $length bar 0 guard 0
@@ -400,6 +432,13 @@ rect metal3 [expr {$east + 1.0}] [expr {$high_vss - 1.0}] [expr {$spine + 0.5}] 
 rect metal3 [expr {$east + 1.0}] [expr {$low_vss - 1.0}] [expr {$spine + 0.5}] [expr {$low_vss + 1.0}]
 set x [expr {$spine + 3.0}]
 
+# vdd decoupling over the output arrays, between the vss strap above them and the top vdd strap
+lassign $vdd_decoupling width length
+set decoupling_x [expr {max($north_east + 2.5, $spine + 0.5 - 56.0) + $width / 2.0}]
+strap_capacitor vdd_decoupling $width $length $decoupling_x $high_vss $top_vdd 5.0
+set decoupling_east [expr {$decoupling_x + $width / 2.0 + 0.6}]
+rect metal3 $spine [expr {$high_vss - 1.0}] $decoupling_east [expr {$high_vss + 1.0}]
+
 # Bottom vss strap under the south capacitors, joined to the south bus at both ends
 set bottom_end [expr {$south_east + 2.0}]
 rect metal3 $west [expr {$bottom - 1.0}] $bottom_end [expr {$bottom + 1.0}]
@@ -449,7 +488,7 @@ foreach net {vbp sp sn vdd} {
     set half [expr {$bus_width($net) / 2.0}]
     rect metal3 $west [expr {$bus_y($net) - $half}] $north_east [expr {$bus_y($net) + $half}]
 }
-rect metal3 $west [expr {$top_vdd - 1.0}] $north_east [expr {$top_vdd + 1.0}]
+rect metal3 $west [expr {$top_vdd - 1.0}] $decoupling_east [expr {$top_vdd + 1.0}]
 foreach x [list [expr {$west + 1.0}] [expr {$north_east - 1.0}]] {
     riser $x $bus_y(vdd) $top_vdd 1.0
     rect via2 [expr {$x - 0.4}] [expr {$bus_y(vdd) - 0.4}] [expr {$x + 0.4}] [expr {$bus_y(vdd) + 0.4}]

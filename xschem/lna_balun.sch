@@ -65,7 +65,7 @@ T {same degeneration unit as out_p} 440 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=R3 w=1u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=l35 lab=out_p}
 C {lab_pin.sym} 800 -70 0 0 {name=l36 lab=out_n}
-T {R_D, 26 kohm, device output resistance sets most of the load} 840 -120 0 0 0.15 0.15 {}
+T {R_D, 26 kohm across the outputs: the differential load is R_D, the loss of L_D (1.38 kohm in parallel at 2.44 GHz) and the devices' output resistance in parallel, so R_D sets little of it} 840 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l37 lab=rfin}
 C {lab_pin.sym} 0 1030 0 0 {name=l38 lab=csg}
@@ -94,3 +94,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=C5 model=cap_cmim w=50u l=50u m=1 
 C {lab_pin.sym} 400 1370 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 400 1430 0 0 {name=l50 lab=vbp}
 T {3.8 pF, vbp decoupling to vdd} 440 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=C7 model=cap_cmim w=70u l=63.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 800 1430 0 0 {name=l52 lab=vss}
+T {6.7 pF MIM from vdd to vss beside the core (no leakage, unlike a thin-oxide NMOS): it takes the vdd and vss bond-wire loop's resonance from near 2.9 GHz, above the band, to about 1.6 GHz, which gave 0.045 dB less NF with the package; 20 pF gave no more} 840 1380 0 0 0.15 0.15 {}
