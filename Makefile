@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout extracted pictures sim linearity test unit signoff datasheet clean
+.PHONY: all netlists layout extracted pictures sim linearity leakage test unit signoff datasheet clean
 
 all: netlists layout extracted
 
@@ -62,6 +62,18 @@ linearity: netlists layout extracted
 	@{ signoff sim signoff/rxfe.toml linearity --corner tt --samples 0 --out build/linearity -j 1; \
 	  echo $$? > build/linearity.status; } 2>&1 | tee build/linearity.log
 	$(PYTHON) benches/model_bench.py report --folder build/linearity --status $$(cat build/linearity.status) --target doc/linearity.rst
+
+# Take the four LO harmonics at the antenna from fixed-seed mismatch samples at tt, outside CI, and record them
+LEAKAGE_SAMPLES ?= 5
+LEAKAGE_JOBS ?= 1
+leakage: netlists layout extracted
+	@echo "Running the chain bench at tt, nominal and on $(LEAKAGE_SAMPLES) mismatch samples: one chain transient each,"
+	@echo "about 6 minutes of CPU. doc/leakage.rst is written when they end."
+	@mkdir -p build
+	$(PYTHON) benches/leakage.py made
+	@{ signoff sim benches/leakage.toml chain --corner tt --samples $(LEAKAGE_SAMPLES) --out build/leakage -j $(LEAKAGE_JOBS); \
+	  echo $$? > build/leakage.status; } 2>&1 | tee build/leakage.log
+	$(PYTHON) benches/leakage.py report --status $$(cat build/leakage.status)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,9 +2,11 @@
 
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
+.include ../spice/package.spice
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
+xpkg board_vdd vdd vss vdd_lo vss_lo package
 
 * Antenna port; the source resistor is noiseless and its 290 K noise is added by figures.py
 vrf src 0 dc 0 ac 1
@@ -16,7 +18,7 @@ vlo_n lo_drive_n 0 dc 0
 rlo_p lo_drive_p lo_in_p 200
 rlo_n lo_drive_n lo_in_n 200
 
-xrx rfin lo_in_p lo_in_n bb_p bb_n vdd 0 rxfe
+xrx rfin lo_in_p lo_in_n bb_p bb_n vdd vss vdd_lo vss_lo rxfe
 
 * Test current into the mixer output, off until the baseband gain is taken
 iinject xrx.if_n xrx.if_p dc 0 ac 0
@@ -25,8 +27,8 @@ iinject xrx.if_n xrx.if_p dc 0 ac 0
 itail 0 xrx.xbb.tail_p dc 0 ac 0
 
 * ADC input load
-cadc_p bb_p 0 1p
-cadc_n bb_n 0 1p
+cadc_p bb_p vss 1p
+cadc_n bb_n vss 1p
 
 .control
 op

@@ -64,11 +64,37 @@ def tone(time, signal, frequency):
     return 2 * np.mean(signal[kept] * phasor)
 
 
-def chain(table, vdd, f_lo, f_rf):
+# Harmonics of the LO whose power into the antenna lo_leakage_dbm takes the largest of
+LO_HARMONICS = (1, 2, 3, 4)
+
+# A harmonic that cancels to exactly zero reads this floor rather than minus infinity
+FLOOR_DBM = -300.0
+
+
+def lo_leakage(time, rfin, f_lo, source_ohms, harmonics=LO_HARMONICS):
+    """Power that the chain sends into the antenna at each LO harmonic, in dBm, and the largest.
+
+    The source holds none of these frequencies, so the power into its resistor is |V_k|^2 / (2 R)
+    with V_k the complex peak amplitude of v(rfin) at k f_lo from a single-bin DFT over the window.
+    """
+    if source_ohms <= 0:
+        raise BadData(f"the source resistance {source_ohms:g} ohm is not positive")
+    found = {}
+    for harmonic in harmonics:
+        watts = abs(tone(time, rfin, harmonic * f_lo)) ** 2 / (2 * source_ohms)
+        found[f"lo_h{harmonic}_dbm"] = 10 * math.log10(watts / 1e-3) if watts > 0 else FLOOR_DBM
+    if all(value == FLOOR_DBM for value in found.values()):
+        raise BadData("rfin holds none of the LO harmonics, not even numerical noise")
+    found["lo_leakage_dbm"] = max(max(found.values()), FLOOR_DBM)
+    return found
+
+
+def chain(table, vdd, f_lo, f_rf, source_ohms=50.0):
     time = column(table, "time").real
     differential = column(table, "bb_p") - column(table, "bb_n")
     rf = column(table, "rfin")
     current = column(table, "isupply").real
+    supply_lo = column(table, "supply_lo").real
     baseband = abs(tone(time, differential, f_rf - f_lo))
     antenna = abs(tone(time, rf, f_rf))
     if antenna == 0 or baseband == 0:
@@ -79,8 +105,11 @@ def chain(table, vdd, f_lo, f_rf):
     drawn = -np.mean(current[kept])
     if drawn <= 0:
         raise BadData(f"the supply delivers no current ({drawn:g} A); check the sign of isupply")
+    if np.min(supply_lo) <= 0:
+        raise BadData("vdd_lo less vss_lo is not positive over the window")
     return {"cg_db": 20 * math.log10(baseband / antenna), "power_mw": vdd * drawn * 1e3,
-            "offset_lo_mv": float(np.mean(differential[kept].real)) * 1e3}
+            "offset_lo_mv": float(np.mean(differential[kept].real)) * 1e3,
+            "vdd_lo_ripple_mv": float(np.ptp(supply_lo)) * 1e3} | lo_leakage(time, rf.real, f_lo, source_ohms)
 
 
 def band_points(frequency, low, high):

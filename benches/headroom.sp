@@ -2,9 +2,10 @@
 
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
+.include ../spice/package.spice
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
 
 * Antenna port with no tone
 rsource 0 rfin 50

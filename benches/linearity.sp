@@ -2,13 +2,15 @@
 
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
+.include ../spice/package.spice
 
 .param f_lo=2.44g
 .param t_edge={25p / 0.8}
 .param t_lo={1 / f_lo}
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
+xpkg board_vdd vdd vss vdd_lo vss_lo package
 
 * Antenna port: two tones of 11.25 mV peak open circuit behind 50 ohm, -35 dBm available each
 vtone_one src between dc 0 sin(0 11.25m 2.460g)
@@ -21,11 +23,11 @@ vlo_n lo_drive_n 0 pulse({vdd} 0 0 {t_edge} {t_edge} {t_lo / 2 - t_edge} {t_lo})
 rlo_p lo_drive_p lo_in_p 200
 rlo_n lo_drive_n lo_in_n 200
 
-xrx rfin lo_in_p lo_in_n bb_p bb_n vdd 0 rxfe
+xrx rfin lo_in_p lo_in_n bb_p bb_n vdd vss vdd_lo vss_lo rxfe
 
 * ADC input load
-cadc_p bb_p 0 1p
-cadc_n bb_n 0 1p
+cadc_p bb_p vss 1p
+cadc_n bb_n vss 1p
 
 .save v(bb_p) v(bb_n) v(src)
 

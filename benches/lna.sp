@@ -2,9 +2,10 @@
 
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
+.include ../spice/package.spice
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
 
 * Antenna port; the source resistor is noiseless and its 290 K noise is added by figures.py
 vrf src 0 dc 0 ac 1

@@ -2,9 +2,10 @@
 
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
+.include ../spice/package.spice
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
 
 * Antenna port, two tones of -34 dBm available power each
 vtone_one src between dc 0 sin(0 20m 2.46g)

@@ -1,6 +1,7 @@
 * Mixer conversion from the LNA Norton equivalent, LO static and running
 
 .include ../spice/coil.spice
+.include ../spice/package.spice
 .include blocks.inc
 
 .param f_lo=2.44g
@@ -10,7 +11,8 @@
 .param t_lo={1 / f_lo}
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
+xpkg board_vdd vdd vss vdd_lo vss_lo package
 
 * LNA as its Norton equivalent, with L_D and the wire loads of the receiver
 inorton_one lna_n lna_p dc 0 ac {norton_amp} sin(0 {norton_amp} {f_one})
@@ -39,9 +41,9 @@ rlo_p lo_drive_p lo_in_p 200
 rlo_n lo_drive_n lo_in_n 200
 
 * LO buffer, mixer and baseband amplifier, as in the receiver
-xlo lo_in_p lo_in_n lo_p lo_n vdd 0 lo_buffer
-xmix lna_p lna_n lo_p lo_n vmix if_p if_n 0 mixer
-xbb if_p if_n bb_p bb_n vcmi vbb vdd 0 bb_amp
+xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo lo_buffer
+xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
+xbb if_p if_n bb_p bb_n vcmi vbb vdd vss bb_amp
 xwire_lo_p lo_p 0 cparasitic c=8f
 xwire_lo_n lo_n 0 cparasitic c=8f
 xwire_if_p if_p 0 cparasitic c=5f
@@ -51,8 +53,8 @@ xwire_if_n if_n 0 cparasitic c=5f
 iinject if_n if_p dc 0 ac 0
 
 * ADC input load
-cadc_p bb_p 0 1p
-cadc_n bb_n 0 1p
+cadc_p bb_p vss 1p
+cadc_n bb_n vss 1p
 
 .option method=gear
 

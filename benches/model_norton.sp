@@ -1,15 +1,17 @@
 * LNA output Norton equivalent at the tone
 
 .include ../spice/coil.spice
+.include ../spice/package.spice
 
 * Supply
-vsupply vdd 0 {vdd}
+vsupply board_vdd 0 {vdd}
+xpkg board_vdd vdd vss vdd_lo vss_lo package
 
 * LNA with its input network and bias, as in the receiver
-xpad rfin 0 cparasitic c=100f
-xlin rfin 0 coil l=6.8n
-xlna rfin lna_p lna_n vbn vbp vdd 0 lna_balun
-xbias vbn vbp vmix vcmi vbb vdd 0 bias_gen
+xpad rfin vss cparasitic c=100f
+xlin rfin vss coil l=6.8n
+xlna rfin lna_p lna_n vbn vbp vdd vss lna_balun
+xbias vbn vbp vmix vcmi vbb vdd vss bias_gen
 xwire_vbn vbn 0 cparasitic c=5f
 xwire_vbp vbp 0 cparasitic c=5f
 xwire_vmix vmix 0 cparasitic c=5f

@@ -2,12 +2,13 @@
 
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
+.include ../spice/package.spice
 
 .param t_ramp=10u
 .param t_run=20u
 
 * Supply at vdd for the operating point, ramped from 0 in the transient
-vsupply vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+vsupply board_vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 
 * Antenna port with no tone
 rsource 0 rfin 50

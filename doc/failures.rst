@@ -307,3 +307,33 @@ Offset from the wrong gain
 Tone level set by the time step
    In the LNA's two-tone run a 20 ps step limit lowered the tones by 0.7 dB against 10 ps, and 5 ps
    moved them by only 0.1 dB. The run uses 10 ps, as the chain does.
+
+Supplies and package
+--------------------
+
+Loop probes read the package's resonance
+   With the package in cmfb_loop and bias_loop, the probes injected from the board's ground and read
+   the outputs against it. The 0.2 nH vss bond wire then sat in series with both driving-point
+   impedances, and with the 1 pF ADC loads it resonates near 8 GHz, so T = Z_open / Z_closed - 1
+   crossed unity two or three more times between 6 and 10 GHz and both benches failed at tt. The
+   probes and the loop breaks now return to the chip's vss and the impedances are read against it,
+   which gave 61.1, 81.9 and 61.5 deg at tt, as without the package.
+
+Damping raised the ripple on vdd_lo
+   With half of the LO buffer's 25 pF behind the 9.2 ohm damping resistor, vdd_lo less vss_lo swung
+   11.4 mV peak to peak at tt in the chain against 6.1 mV with the resistor shorted, because at the
+   LO harmonics the damped half sits behind its resistor. 15.4 pF straight across and 9.2 pF behind
+   the resistor give 9.1 mV, and an LO start on the bond-wire loop still settles within 1 mV in 3.7 ns,
+   against 17.6 ns undamped (lo_buffer and mixer alone, tt).
+
+LO emission at 4 f_LO through the vss bond wire (open)
+   In the package the chain sends -51.6 dBm into the antenna at 4 f_LO (9.76 GHz) at tt and -50.4 dBm
+   at slow_hot, against -67.6 dBm from ideal supplies and the -60 dBm of lo_leakage; 2 f_LO stays at
+   -91.5 dBm at tt. Each LO edge leaves a glitch in lo_p + lo_n of 20 mV at 4 f_LO, and the four switch
+   gates and the LO wires (about 70 fF to the vss side) return about 80 uA at 9.76 GHz through the
+   0.2 nH vss bond wire, which moves the LNA's ground, vbn with it, by 1.1 mV; the CG passes 0.8 mV of
+   it to rfin. With an ideal vss the harmonic fell to -66.1 dBm, and with ideal LO supplies it stayed
+   at -53.7 dBm. Sizing the two inverter stages moved the glitch by under 2 dB (tt, 108 sizes), the
+   LO wire loads returned to vss_lo gave -54.0 dBm, and 10 pF from vss to vss_lo gave -63.0 dBm at
+   4 f_LO but -56.5 dBm at 2 f_LO, because the LO buffer's own current then shares the vss bond wire.
+   The row stays open in signoff/pending until the LO common mode that reaches the switches is cut.

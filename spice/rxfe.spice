@@ -1,6 +1,6 @@
 * Receive front end
 
-.subckt rxfe rfin lo_in_p lo_in_n bb_p bb_n vdd vss
+.subckt rxfe rfin lo_in_p lo_in_n bb_p bb_n vdd vss vdd_lo vss_lo
 
 * Input match and pad
 xpad rfin vss cparasitic c=100f
@@ -13,8 +13,8 @@ xld lna_p lna_n coil l=9n
 * Bias
 xbias vbn vbp vmix vcmi vbb vdd vss bias_gen
 
-* LO buffer and mixer
-xlo lo_in_p lo_in_n lo_p lo_n vdd vss lo_buffer
+* LO buffer on its own supply and ground, mixer on vss
+xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo lo_buffer
 xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
 
 * Baseband amplifier

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import figures  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 F_LO, F_RF = 2.44e9, 2.46e9
@@ -25,7 +26,9 @@ def chain_table(gain, offset, current, swap=False):
     plus, minus = 0.84 + baseband / 2 + offset / 2, 0.84 - baseband / 2 - offset / 2
     if swap:
         plus, minus = minus, plus
-    return {"time": time, "bb_p": plus, "bb_n": minus, "rfin": rf, "isupply": np.full_like(time, current)}
+    supply_lo = 1.2 + 4e-3 * np.sin(2 * np.pi * 2 * F_LO * time)
+    return {"time": time, "bb_p": plus, "bb_n": minus, "rfin": rf, "isupply": np.full_like(time, current),
+            "supply_lo": supply_lo}
 
 
 def test_tone_gives_the_peak_amplitude_of_each_tone():
@@ -63,6 +66,67 @@ def test_chain_offset_follows_the_sign_of_the_outputs():
 def test_chain_refuses_a_supply_that_draws_nothing():
     with pytest.raises(figures.BadData):
         figures.chain(chain_table(gain=40, offset=0, current=+5e-3), 1.2, F_LO, F_RF)
+
+
+def dbm(amplitude):
+    """Power of a peak amplitude into 50 ohm, in dBm"""
+    return 10 * math.log10(amplitude ** 2 / (2 * 50.0) / 1e-3)
+
+
+def leakage_table(amplitudes):
+    """The chain's table with LO harmonics of the given peak amplitudes added to v(rfin)."""
+    table = chain_table(gain=40, offset=0, current=-5e-3)
+    for harmonic, amplitude in amplitudes.items():
+        table["rfin"] = table["rfin"] + amplitude * np.cos(2 * np.pi * harmonic * F_LO * table["time"] + 0.3 * harmonic)
+    return table
+
+
+def test_lo_leakage_of_a_known_second_harmonic():
+    # 1 mV peak at 2 f_LO into 50 ohm is 10 nW, -50 dBm; a factor of 2 in the power would give -47 or -53 dBm
+    result = figures.chain(leakage_table({2: 1e-3}), 1.2, F_LO, F_RF)
+    print("leakage of 1 mV at 2 f_LO", result)
+    assert result["lo_h2_dbm"] == pytest.approx(-50.0, abs=1e-6)
+    assert result["lo_leakage_dbm"] == pytest.approx(-50.0, abs=1e-6)
+    # The tone at 2.46 GHz and the other harmonics' bins stay out of it
+    assert result["lo_h1_dbm"] < -200 and result["lo_h3_dbm"] < -200 and result["lo_h4_dbm"] < -200
+    assert result["cg_db"] == pytest.approx(20 * math.log10(40), abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lo_leakage_takes_the_largest_harmonic_in_either_order(order):
+    amplitudes = dict(zip((1, 2, 3, 4), [0.2e-3, 0.5e-3, 0.1e-3, 2e-3][::order]))
+    result = figures.chain(leakage_table(amplitudes), 1.2, F_LO, F_RF)
+    for harmonic, amplitude in amplitudes.items():
+        assert result[f"lo_h{harmonic}_dbm"] == pytest.approx(dbm(amplitude), abs=1e-6)
+    assert result["lo_leakage_dbm"] == pytest.approx(dbm(2e-3), abs=1e-6)
+
+
+def test_vdd_lo_ripple_is_the_peak_to_peak_over_the_window():
+    result = figures.chain(chain_table(gain=40, offset=0, current=-5e-3), 1.2, F_LO, F_RF)
+    assert result["vdd_lo_ripple_mv"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_lo_leakage_refuses_garbled_data(tmp_path):
+    table = leakage_table({2: 1e-3})
+    # A window of part LO periods
+    with pytest.raises(figures.BadData):
+        figures.lo_leakage(table["time"][:-7], table["rfin"][:-7], F_LO, 50.0)
+    # An antenna node without any LO harmonic at all
+    time = window()
+    with pytest.raises(figures.BadData):
+        figures.lo_leakage(time, np.zeros_like(time), F_LO, 50.0)
+    # No source resistance
+    with pytest.raises(figures.BadData):
+        figures.lo_leakage(table["time"], table["rfin"], F_LO, 0.0)
+    # A chain run without the LO supply, or with a garbled number in the written file
+    del table["supply_lo"]
+    with pytest.raises(figures.BadData):
+        figures.chain(table, 1.2, F_LO, F_RF)
+    write_wrdata(tmp_path / "chain.txt", leakage_table({2: 1e-3}))
+    text = (tmp_path / "chain.txt").read_text().splitlines()
+    text[40] = text[40].replace("e-", "x-", 1)
+    (tmp_path / "chain.txt").write_text("\n".join(text) + "\n")
+    assert figures.main(["chain", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
 def lna_tables(imbalance_db, phase_deg, gamma, noise_factor):

@@ -65,7 +65,7 @@ T {same degeneration unit as out_p} 440 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=R3 w=1u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -130 0 0 {name=l35 lab=out_p}
 C {lab_pin.sym} 800 -70 0 0 {name=l36 lab=out_n}
-T {R_D, 26 kohm across the outputs: the differential load is R_D, the loss of L_D (1.38 kohm in parallel at 2.44 GHz) and the devices' output resistance in parallel, so R_D sets little of it} 840 -120 0 0 0.15 0.15 {}
+T {R_D, 26 kohm across the outputs: the differential load is R_D, the loss of L_D and the devices' output resistance in parallel, 0.52 kohm at tt and 2.46 GHz (devices 0.87 kohm, L_D 1.38 kohm), so R_D sets little of it} 840 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l37 lab=rfin}
 C {lab_pin.sym} 0 1030 0 0 {name=l38 lab=csg}

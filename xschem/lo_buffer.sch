@@ -59,19 +59,19 @@ C {lab_pin.sym} 480 260 0 0 {name=l32 lab=mid_n}
 C {lab_pin.sym} 520 290 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 520 260 0 1 {name=l34 lab=vss}
 T {two switch gates, 35 fF, and wiring} 610 250 0 0 0.2 0.2 {}
-T {Decoupling of vdd_lo to vss_lo, 25 pF of PMOS in its n-well (no thin-oxide NMOS, which leaks 5 times more through its gate)} -400 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M9 l=1u w=250u ng=25 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {Decoupling of vdd_lo to vss_lo, 24.6 pF of PMOS in its n-well (no thin-oxide NMOS, which leaks 5 times more through its gate)} -400 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M9 l=1u w=250u ng=25 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 700 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 20 730 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 20 700 0 1 {name=l40 lab=vdd}
-T {12.5 pF straight across, holds the LO harmonics; L = 1 um because the channel's own RC (R_sq C_ox L^2 / 12, about 15 ps) puts its corner near 10 GHz, against 2.6 GHz at 2 um, which would void much of the capacitor at 4.88 GHz, and the PSP model does not show it} 40 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M10 l=1u w=250u ng=25 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {15.4 pF straight across, holds the LO harmonics (9.3 mV peak to peak at tt against 11.6 with half of the 25 pF here); L = 1 um because the channel's own RC (R_sq C_ox L^2 / 12, about 15 ps) puts its corner near 10 GHz, against 2.6 GHz at 2 um, which would void much of the capacitor at 4.88 GHz, and the PSP model does not show it} 40 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=M10 l=1u w=250u ng=25 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l41 lab=damp}
 C {lab_pin.sym} 480 700 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 520 730 0 1 {name=l43 lab=damp}
 C {lab_pin.sym} 520 700 0 1 {name=l44 lab=damp}
-T {12.5 pF behind R9, damps the loop of the two LO bond wires; L = 1 um for the same channel RC} 540 680 0 0 0.15 0.15 {}
+T {9.2 pF behind R9, damps the loop of the two LO bond wires: an LO start settles within 1 mV in 3.7 ns against 17.6 ns undamped; L = 1 um for the same channel RC} 540 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=R9 w=64u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 670 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1000 730 0 0 {name=l46 lab=damp}

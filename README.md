@@ -138,6 +138,7 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is l
 | `make extracted` | Extracts the two drawn cells and merges their fingers into `build/extracted/` |
 | `make pictures` | Redraws `doc/lna_balun.png` and `doc/bias_gen.png` from the layouts |
 | `make linearity` | Runs the two-tone chain at tt and the model's block runs, about 12 CPU minutes, and writes `doc/linearity.rst` |
+| `make leakage` | Runs the chain at tt, nominal and on five fixed-seed mismatch samples (`benches/leakage.toml`), about 6 CPU minutes each, and writes `doc/leakage.rst` with the LO power at f_LO to 4 f_LO |
 | `make datasheet` | Plots and tabulates the runs that `make signoff` left in `build/signoff` into `doc/datasheet/` |
 
 To run one bench at one corner while you design, use
@@ -150,22 +151,25 @@ the model bench's six chain transients. It was not timed on 2 cores.
 
 | Cell | View | Ports |
 |---|---|---|
-| rxfe | SPICE, `spice/rxfe.spice` | rfin lo_in_p lo_in_n bb_p bb_n vdd vss |
+| rxfe | SPICE, `spice/rxfe.spice` | rfin lo_in_p lo_in_n bb_p bb_n vdd vss vdd_lo vss_lo (lo_buffer on vdd_lo and vss_lo) |
 | lna_balun | xschem, Magic script `layout/lna_balun.tcl` | rfin out_p out_n vbn vbp vdd vss |
 | bias_gen | xschem, Magic script `layout/bias_gen.tcl` | vbn vbp vmix vcmi vbb vdd vss |
 | lo_buffer | xschem | lo_in_p lo_in_n lo_p lo_n vdd vss |
 | mixer | xschem | rf_p rf_n lo_p lo_n vmix if_p if_n vss |
 | bb_amp | xschem | in_p in_n out_p out_n vcmi vbb vdd vss |
 | coil | SPICE, `spice/coil.spice` | a b (L with 0.3 ohm/nH and Q = 10 at 2.44 GHz) |
+| package | SPICE, `spice/package.spice` | supply vdd vss vdd_lo vss_lo (a bond wire from the board's supply or ground, node 0, to each pin: 1 nH and 0.2 ohm on vdd, vdd_lo and vss_lo, 0.2 nH and 0.05 ohm on vss) |
 
 The coils are L_in = 6.8 nH and L_D = 9 nH, outside the drawn core. Every bench simulates lna_balun and
-bias_gen from their extracted layouts, and the other three cells from their schematics.
+bias_gen from their extracted layouts, and the other three cells from their schematics. Every bench that
+instantiates rxfe feeds its supply and ground pins through the package from the board's ideal supply
+(board_vdd) and ground (node 0); the bench's sources return to the board, and the ADC load to the chip's vss.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| chain | rxfe transient, -50 dBm at 2.46 GHz, LO at 2.44 GHz | cg_db, power_mw, offset_lo_mv |
+| chain | rxfe transient, -50 dBm at 2.46 GHz, LO at 2.44 GHz | cg_db, power_mw, offset_lo_mv, lo_leakage_dbm (the largest of lo_h1_dbm to lo_h4_dbm, the power at k f_LO into the 50 ohm source), vdd_lo_ripple_mv |
 | lna | rxfe with the LO static, .ac and .noise over 2.40 to 2.48 GHz | nf_db, s11_db, imbalance_db, phase_error_deg, and the signed errors at 2.40, 2.44 and 2.48 GHz |
 | lna_core | the lna bench for `signoff/lna.toml`, with lo_buffer, mixer and bb_amp from their schematic netlists | the same as lna |
 | offset | rxfe operating point with the LO static | offset_mv |
@@ -222,5 +226,6 @@ and every row is met at every corner, the two stretch rows included.
 
 - `doc/datasheet.rst`: the datasheet, with the results and main curves of a named signoff run (`make datasheet`).
 - `doc/linearity.rst`: the two-tone chain run of `make linearity` beside the model's IIP3.
+- `doc/leakage.rst`: the LO power at f_LO to 4 f_LO at the antenna from the mismatch samples of `make leakage`.
 - `doc/design_review.rst`: the cases found by review of the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
