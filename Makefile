@@ -64,6 +64,7 @@ linearity: netlists layout extracted
 	$(PYTHON) benches/model_bench.py report --folder build/linearity --status $$(cat build/linearity.status) --target doc/linearity.rst
 
 # Take the four LO harmonics at the antenna from fixed-seed mismatch samples at tt, outside CI, and record them
+# signoff sim takes 2 samples or more; LEAKAGE_JOBS runs that many transients at once, each on one thread
 LEAKAGE_SAMPLES ?= 5
 LEAKAGE_JOBS ?= 1
 leakage: netlists layout extracted

@@ -83,12 +83,13 @@ def report(folder, status, made, target, command):
              "fixed-seed mismatch samples below show the odd ones too. The limit of the row is -60 dBm.", "",
              f"This page is written by ``{command}`` (``benches/leakage.py``), from ``signoff sim benches/leakage.toml",
              f"chain --corner tt``. The run below was made on {when} {where}, in ``{folder.name}`` under ``build``.", ""]
+    # signoff sim also ends with exit status 1 when a row is not met, so the figures decide
     try:
-        if status != 0:
-            raise BadData(f"signoff sim ended with exit status {status}")
         rows = runs(folder)
     except (BadData, OSError) as error:
-        lines += ["Results", "-------", "", f"The run gave no figures ({error}). The end of its output follows.", "", "::", ""]
+        ended = f", and signoff sim ended with exit status {status}" if status else ""
+        lines += ["Results", "-------", "", f"The run gave no figures ({error}{ended}). The end of its output follows.",
+                  "", "::", ""]
         log = folder.with_suffix(".log")
         tail = log.read_text(errors="replace").splitlines()[-15:] if log.is_file() else ["(no output was kept)"]
         Path(target).write_text("\n".join(lines + [f"   {line}" for line in tail] + [""]))
@@ -99,7 +100,10 @@ def report(folder, status, made, target, command):
     harmonic = max(range(1, 5), key=lambda k: max(values[f"lo_h{k}_dbm"] for values in samples))
     lines += ["Results", "-------", ""] + table(rows) + [""]
     lines += [f"Over {len(samples)} mismatch samples the largest harmonic reaches {worst:.1f} dBm, at {harmonic} f_LO,",
-              f"{'within' if worst <= LIMIT_DBM else 'above'} the -60 dBm of the row. A value near -200 dBm or below is numerical zero.", ""]
+              f"{'within' if worst <= LIMIT_DBM else 'above'} the -60 dBm of the row. A value near -200 dBm or below is numerical zero."]
+    if status:
+        lines += [f"signoff sim ended with exit status {status}, which it also gives when a row is not met."]
+    lines += [""]
     Path(target).write_text("\n".join(lines))
     print(f"leakage: wrote {target}", file=sys.stderr)
     return 0

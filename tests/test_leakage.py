@@ -47,10 +47,16 @@ def test_report_of_a_failed_or_garbled_run_says_so(tmp_path):
     post = folder / "spec" / "chain" / "tt_sample_1" / "post.log"
     post.write_text(post.read_text().replace("lo_h3_dbm = -85", "lo_h3_dbm = -8x5"))
     assert leakage.report(folder, 0, tmp_path / "made", target, "make leakage") == 1
-    # A run that signoff ended with an error
+    # A run whose rows failed still gives its figures, and the page says how signoff sim ended
     post.write_text(post.read_text().replace("-8x5", "-85"))
     assert leakage.report(folder, 0, tmp_path / "made", target, "make leakage") == 0
+    assert "exit status" not in target.read_text()
+    assert leakage.report(folder, 1, tmp_path / "made", target, "make leakage") == 0
+    assert "exit status 1" in target.read_text()
+    # A run that ended before any sample
+    (folder / "spec" / "chain" / "tt_sample_1" / "post.log").unlink()
     assert leakage.report(folder, 2, tmp_path / "made", target, "make leakage") == 1
+    assert "exit status 2" in target.read_text()
 
 
 def test_read_post_needs_every_harmonic(tmp_path):
