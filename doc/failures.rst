@@ -334,6 +334,7 @@ LO emission at 4 f_LO through the vss bond wire (open)
    0.2 nH vss bond wire, which moves the LNA's ground, vbn with it, by 1.1 mV; the CG passes 0.8 mV of
    it to rfin. With an ideal vss the harmonic fell to -66.1 dBm, and with ideal LO supplies it stayed
    at -53.7 dBm. Sizing the two inverter stages moved the glitch by under 2 dB (tt, 108 sizes), the
-   LO wire loads returned to vss_lo gave -54.0 dBm, and 10 pF from vss to vss_lo gave -63.0 dBm at
-   4 f_LO but -56.5 dBm at 2 f_LO, because the LO buffer's own current then shares the vss bond wire.
+   LO wire loads returned to vss_lo gave -54.0 dBm (-53.8 dBm with 30 fF more on each LO net to vss_lo,
+   which raised 2 f_LO to -69.7 dBm), and 10 pF from vss to vss_lo gave -63.0 dBm at 4 f_LO but
+   -56.5 dBm at 2 f_LO, because the LO buffer's own current then shares the vss bond wire.
    The row stays open in signoff/pending until the LO common mode that reaches the switches is cut.

@@ -131,7 +131,7 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is l
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the cells and runs the chain bench at tt (`CORNER=slow_hot` picks another corner), printing cg_db, power_mw and offset_lo_mv |
+| `make sim` | Builds the cells and runs the chain bench at tt (`CORNER=slow_hot` picks another corner), printing cg_db, power_mw, offset_lo_mv, the LO emission (lo_h1_dbm to lo_h4_dbm, lo_leakage_dbm) and vdd_lo_ripple_mv |
 | `make test` | The test command: the project's own tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make netlists` | Netlists the five leaf schematics into `build/netlists/` |
 | `make layout` | Draws lna_balun and bias_gen into `build/layout/` |
