@@ -32,12 +32,12 @@ cadc_n bb_n vss 1p
 
 .save v(bb_p) v(bb_n) v(rfin) i(vsupply) v(vdd_lo) v(vss_lo)
 
-* Settle for 50 ns, then keep exactly two baseband periods
+* Settle for 25 ns, then keep exactly two baseband periods
 * A 10 ps step limit at the default reltol gave 0.06 dB more than reltol=1e-4 with 5 ps,
 * in half the CPU time. Settling for 50 ns instead of 200 ns moved cg_db by under 0.001 dB
-* at tt, slow_hot and fast_cold.
+* at tt, slow_hot and fast_cold, and 25 ns instead of 50 ns by 0.001 dB at tt.
 .option method=gear
-.tran 2p 150n 50n 10p
+.tran 2p 125n 25n 10p
 
 .control
 run
