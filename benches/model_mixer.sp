@@ -20,8 +20,8 @@ inorton_two lna_n lna_p dc 0 sin(0 {norton_amp} {f_two})
 rnorton lna_p lna_n {norton_ohms}
 cnorton lna_p lna_n {norton_farads}
 xld lna_p lna_n coil l=9n
-xwire_lna_p lna_p 0 cparasitic c=10f
-xwire_lna_n lna_n 0 cparasitic c=10f
+xwire_lna_p lna_p 0 cparasitic c=8.5f
+xwire_lna_n lna_n 0 cparasitic c=8.5f
 
 * Hold the LNA outputs' common mode where the LNA puts it, through 1 Mohm each
 vcommon common 0 {lna_common}
@@ -44,10 +44,10 @@ rlo_n lo_drive_n lo_in_n 200
 xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo lo_buffer
 xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
 xbb if_p if_n bb_p bb_n vcmi vbb vdd vss bb_amp
-xwire_lo_p lo_p 0 cparasitic c=8f
-xwire_lo_n lo_n 0 cparasitic c=8f
-xwire_if_p if_p 0 cparasitic c=5f
-xwire_if_n if_n 0 cparasitic c=5f
+xwire_lo_p lo_p 0 cparasitic c=3.0f
+xwire_lo_n lo_n 0 cparasitic c=3.0f
+xwire_if_p if_p 0 cparasitic c=5.0f
+xwire_if_n if_n 0 cparasitic c=5.0f
 
 * Test current into the mixer output, off until the baseband gain is taken
 iinject if_n if_p dc 0 ac 0

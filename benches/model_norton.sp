@@ -12,11 +12,11 @@ xpad rfin vss cparasitic c=100f
 xlin rfin vss coil l=6.8n
 xlna rfin lna_p lna_n vbn vbp vdd vss lna_balun
 xbias vbn vbp vmix vcmi vbb vdd vss bias_gen
-xwire_vbn vbn 0 cparasitic c=5f
-xwire_vbp vbp 0 cparasitic c=5f
-xwire_vmix vmix 0 cparasitic c=5f
-xwire_vcmi vcmi 0 cparasitic c=5f
-xwire_vbb vbb 0 cparasitic c=5f
+xwire_vbn vbn 0 cparasitic c=8.9f
+xwire_vbp vbp 0 cparasitic c=12.4f
+xwire_vmix vmix 0 cparasitic c=34.2f
+xwire_vcmi vcmi 0 cparasitic c=42.9f
+xwire_vbb vbb 0 cparasitic c=42.9f
 
 * Keep the DC path of L_D, open at RF
 lshort lna_p lna_n 1

@@ -9,10 +9,10 @@ from pathlib import Path
 # west edge, and the bias generator runs under the whole row.
 PLACEMENT = {
     "lna_balun": (0.0, 0.0),
-    "mixer": (368.3, 10.0),
-    "lo_buffer": (365.0, -65.7),
-    "bb_amp": (396.5, 70.0),
-    "bias_gen": (0.0, -109.4),
+    "mixer": (368.4, 10.0),
+    "lo_buffer": (365.1, -78.0),
+    "bb_amp": (396.6, 73.0),
+    "bias_gen": (0.0, -110.3),
 }
 
 # Nets between cells: the net of rxfe and the cell ports that it joins

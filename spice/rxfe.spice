@@ -20,17 +20,18 @@ xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
 * Baseband amplifier
 xbb if_p if_n bb_p bb_n vcmi vbb vdd vss bb_amp
 
-* Estimated wire loads between cells
-xwire_lna_p lna_p vss cparasitic c=10f
-xwire_lna_n lna_n vss cparasitic c=10f
-xwire_lo_p lo_p vss cparasitic c=8f
-xwire_lo_n lo_n vss cparasitic c=8f
-xwire_if_p if_p vss cparasitic c=5f
-xwire_if_n if_n vss cparasitic c=5f
-xwire_vbn vbn vss cparasitic c=5f
-xwire_vbp vbp vss cparasitic c=5f
-xwire_vmix vmix vss cparasitic c=5f
-xwire_vcmi vcmi vss cparasitic c=5f
-xwire_vbb vbb vss cparasitic c=5f
+* Wire loads between cells, Metal3 over the substrate at the lengths of the floor plan sketch in
+* layout/floorplan.py (make floorplan)
+xwire_lna_p lna_p vss cparasitic c=8.5f
+xwire_lna_n lna_n vss cparasitic c=8.5f
+xwire_lo_p lo_p vss cparasitic c=3.0f
+xwire_lo_n lo_n vss cparasitic c=3.0f
+xwire_if_p if_p vss cparasitic c=5.0f
+xwire_if_n if_n vss cparasitic c=5.0f
+xwire_vbn vbn vss cparasitic c=8.9f
+xwire_vbp vbp vss cparasitic c=12.4f
+xwire_vmix vmix vss cparasitic c=34.2f
+xwire_vcmi vcmi vss cparasitic c=42.9f
+xwire_vbb vbb vss cparasitic c=42.9f
 
 .ends rxfe
