@@ -1,9 +1,9 @@
 * LNA match, balance and noise on the drawn core
 
-* lo_buffer, mixer and bb_amp have no layout, so they enter from their schematic netlists as the
-* LNA's load, and the configuration lists only the two drawn cells
-.include ../build/netlists/lo_buffer.spice
-.include ../build/netlists/mixer.spice
-.include ../build/netlists/bb_amp.spice
+* The configuration lists only lna_balun and bias_gen, so the other drawn cells enter from their
+* extracted and merged netlists
+.include ../build/extracted/lo_buffer.merged.spice
+.include ../build/extracted/mixer.merged.spice
+.include ../build/extracted/bb_amp.merged.spice
 
 .include lna.sp

@@ -1,9 +1,10 @@
 * Chain supply power with the drawn LO buffer
 
-* Only the LO buffer is listed in its configuration, so the other cells enter from their schematic netlists
-.include ../build/netlists/lna_balun.spice
-.include ../build/netlists/bias_gen.spice
-.include ../build/netlists/mixer.spice
-.include ../build/netlists/bb_amp.spice
+* The configuration lists only lo_buffer, so the other drawn cells enter from their
+* extracted and merged netlists
+.include ../build/extracted/lna_balun.merged.spice
+.include ../build/extracted/bias_gen.merged.spice
+.include ../build/extracted/mixer.merged.spice
+.include ../build/extracted/bb_amp.merged.spice
 
 .include chain.sp

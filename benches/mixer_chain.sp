@@ -1,9 +1,10 @@
 * Chain conversion with the drawn mixer
 
-* Only the mixer is listed in its configuration, so the other cells enter from their schematic netlists
-.include ../build/netlists/lna_balun.spice
-.include ../build/netlists/bias_gen.spice
-.include ../build/netlists/lo_buffer.spice
-.include ../build/netlists/bb_amp.spice
+* The configuration lists only mixer, so the other drawn cells enter from their
+* extracted and merged netlists
+.include ../build/extracted/lna_balun.merged.spice
+.include ../build/extracted/bias_gen.merged.spice
+.include ../build/extracted/lo_buffer.merged.spice
+.include ../build/extracted/bb_amp.merged.spice
 
 .include chain.sp
