@@ -36,7 +36,9 @@ cadc_n bb_n vss 1p
 * A 10 ps step limit at the default reltol gave 0.06 dB more than reltol=1e-4 with 5 ps,
 * in half the CPU time. Settling for 50 ns instead of 200 ns moved cg_db by under 0.001 dB
 * at tt, slow_hot and fast_cold, and 25 ns instead of 50 ns by 0.001 dB at tt.
-.option method=gear
+* KLU gave the same figures to five digits at tt in 41 % of the CPU time of the default solver.
+* It stays out of the .noise decks, where it breaks the analysis.
+.option method=gear klu
 .tran 2p 125n 25n 10p
 
 .control
