@@ -26,6 +26,7 @@ proc stack {x y} {
 }
 
 proc transistor {name type width length fingers x y drain gate source} {
+    global rail
     set finger [expr {double($width) / $fingers}]
     # Shorten the contact columns of wide fingers, because at full coverage their
     # Metal2 ends come within 0.15 um of the gate strap stubs
@@ -94,9 +95,35 @@ proc transistor {name type width length fingers x y drain gate source} {
     rect metal2 [expr {$gate_x - 0.3}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.1}]
     rect metal3 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.35}]
     rect via2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
-    rect via3 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
-    drop $gate $gate_x [expr {$gate_y + 0.15}]
+    if {[info exists rail($gate)]} {
+        join_rail $gate $gate_x $gate_y
+    } else {
+        rect via3 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+        drop $gate $gate_x [expr {$gate_y + 0.15}]
+    }
     return $size
+}
+
+# Join a Metal3 pad at x y to the rail of net, on the rail's own layer
+proc join_rail {net x y} {
+    global rail
+    lassign $rail($net) rail_y layer
+    reach $net $x
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$layer eq "metal5"} {
+        rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect $layer [expr {$x - 0.15}] [expr {min($y, $rail_y) - 0.2}] [expr {$x + 0.15}] [expr {max($y, $rail_y) + 0.2}]
+}
+
+# Draw each rail as long as its connections need
+proc draw_rails {} {
+    global rail bus_start bus_end
+    foreach net [array names rail] {
+        lassign $rail($net) y layer
+        rect $layer [expr {$bus_start($net) - 0.3}] [expr {$y - 0.2}] [expr {$bus_end($net) + 0.3}] [expr {$y + 0.2}]
+    }
 }
 
 # Resistor with both ends on the channel, the top one beside the body
