@@ -147,12 +147,11 @@ foreach device $capacitors {
         box values 0 [snap [expr {$y - 1.0}]]um 1um [snap [expr {$y + 1.0}]]um
         label in_p c metal6
     } else {
-        # in_n crosses C1 on TopMetal2
-        set cross_y 50.0
+        # Take in_n west on TopMetal2 clear of C1, because over C1 it couples 4.5 fF to in_p
+        set cross_y [expr {$y + $half + 3.0}]
         rect metal6 [expr {$inner_edge - 1.0}] $y [expr {$inner_edge + 1.0}] [expr {$cross_y + 1.0}]
-        rect metal6 [expr {$centre - 1.0}] [expr {$cross_y - 1.0}] $inner_edge [expr {$cross_y + 1.0}]
-        rect via6 [expr {$centre - 0.95}] [expr {$cross_y - 0.95}] [expr {$centre + 0.95}] [expr {$cross_y + 0.95}]
-        rect metal7 0 [expr {$cross_y - 1.0}] [expr {$centre + 1.0}] [expr {$cross_y + 1.0}]
+        rect via6 [expr {$inner_edge - 0.95}] [expr {$cross_y - 0.95}] [expr {$inner_edge + 0.95}] [expr {$cross_y + 0.95}]
+        rect metal7 0 [expr {$cross_y - 1.0}] [expr {$inner_edge + 1.0}] [expr {$cross_y + 1.0}]
         box values 0 [snap [expr {$cross_y - 1.0}]]um 1um [snap [expr {$cross_y + 1.0}]]um
         label in_n c metal7
     }
