@@ -147,12 +147,14 @@ foreach device $capacitors {
         box values 0 [snap [expr {$y - 1.0}]]um 1um [snap [expr {$y + 1.0}]]um
         label in_p c metal6
     } else {
-        # Take in_n west on TopMetal2 clear of C1, because over C1 it couples 4.5 fF to in_p
+        # Take in_n round C1 on TopMetal2 to a port beside in_p, because across C1 it couples 4.5 fF to in_p
         set cross_y [expr {$y + $half + 3.0}]
         rect metal6 [expr {$inner_edge - 1.0}] $y [expr {$inner_edge + 1.0}] [expr {$cross_y + 1.0}]
         rect via6 [expr {$inner_edge - 0.95}] [expr {$cross_y - 0.95}] [expr {$inner_edge + 0.95}] [expr {$cross_y + 0.95}]
         rect metal7 0 [expr {$cross_y - 1.0}] [expr {$inner_edge + 1.0}] [expr {$cross_y + 1.0}]
-        box values 0 [snap [expr {$cross_y - 1.0}]]um 1um [snap [expr {$cross_y + 1.0}]]um
+        set port_y [expr {$y + 5.0}]
+        rect metal7 0 [expr {$port_y - 1.0}] 2.0 [expr {$cross_y + 1.0}]
+        box values 0 [snap [expr {$port_y - 1.0}]]um 1um [snap [expr {$port_y + 1.0}]]um
         label in_n c metal7
     }
     port make
