@@ -77,11 +77,11 @@ linearity: netlists layout extracted
 LEAKAGE_SAMPLES ?= 5
 LEAKAGE_JOBS ?= 1
 leakage: netlists layout extracted
-	@echo "Running the chain bench at tt, nominal and on $(LEAKAGE_SAMPLES) mismatch samples: one chain transient each,"
-	@echo "about 6 minutes of CPU. doc/leakage.rst is written when they end."
+	@echo "Running the emission bench at tt, nominal and on $(LEAKAGE_SAMPLES) mismatch samples: one short transient each,"
+	@echo "about 1 minute of CPU each. doc/leakage.rst is written when they end."
 	@mkdir -p build
 	$(PYTHON) benches/leakage.py made
-	@{ signoff sim benches/leakage.toml chain --corner tt --samples $(LEAKAGE_SAMPLES) --out build/leakage -j $(LEAKAGE_JOBS); \
+	@{ signoff sim benches/leakage.toml emission --corner tt --samples $(LEAKAGE_SAMPLES) --out build/leakage -j $(LEAKAGE_JOBS); \
 	  echo $$? > build/leakage.status; } 2>&1 | tee build/leakage.log
 	$(PYTHON) benches/leakage.py report --status $$(cat build/leakage.status)
 

@@ -112,6 +112,15 @@ def chain(table, vdd, f_lo, f_rf, source_ohms=50.0):
             "vdd_lo_ripple_mv": float(np.ptp(supply_lo)) * 1e3} | lo_leakage(time, rf.real, f_lo, source_ohms)
 
 
+def emission(table, f_lo, source_ohms=50.0):
+    time = column(table, "time").real
+    rf = column(table, "rfin").real
+    supply_lo = column(table, "supply_lo").real
+    if np.min(supply_lo) <= 0:
+        raise BadData("vdd_lo less vss_lo is not positive over the window")
+    return lo_leakage(time, rf, f_lo, source_ohms) | {"vdd_lo_ripple_mv": float(np.ptp(supply_lo)) * 1e3}
+
+
 def band_points(frequency, low, high):
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if inside.sum() < 2:
@@ -369,7 +378,7 @@ def read_values(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a bench run, from the data that its deck wrote")
-    parser.add_argument("bench", choices=["chain", "lna", "startup", "loop"])
+    parser.add_argument("bench", choices=["chain", "emission", "lna", "startup", "loop"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
@@ -380,6 +389,8 @@ def main(argv=None):
     try:
         if args.bench == "chain":
             figures = chain(read_table(folder / "chain.txt"), args.vdd, 2.44e9, 2.46e9)
+        elif args.bench == "emission":
+            figures = emission(read_table(folder / "emission.txt"), 2.44e9)
         elif args.bench == "lna":
             figures = lna(read_table(folder / "lna_ac.txt"), read_table(folder / "lna_noise.txt"), 50.0,
                           2.40e9, 2.48e9, (2.40e9, 2.44e9, 2.48e9))

@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches")]
 from figures import BadData  # noqa: E402
 
-NAMES = ["lo_h1_dbm", "lo_h2_dbm", "lo_h3_dbm", "lo_h4_dbm", "lo_leakage_dbm", "vdd_lo_ripple_mv", "cg_db"]
-HEADINGS = ["Run", "f_LO", "2 f_LO", "3 f_LO", "4 f_LO", "Largest", "vdd_lo ripple", "Gain"]
-UNITS = ["", "dBm", "dBm", "dBm", "dBm", "dBm", "mV", "dB"]
+NAMES = ["lo_h1_dbm", "lo_h2_dbm", "lo_h3_dbm", "lo_h4_dbm", "lo_leakage_dbm", "vdd_lo_ripple_mv"]
+HEADINGS = ["Run", "f_LO", "2 f_LO", "3 f_LO", "4 f_LO", "Largest", "vdd_lo ripple"]
+UNITS = ["", "dBm", "dBm", "dBm", "dBm", "dBm", "mV"]
 LIMIT_DBM = -60.0
 
 
@@ -46,16 +46,16 @@ def read_post(path):
 
 
 def runs(folder):
-    """The nominal run and each sample of the chain bench at tt, in sample order."""
-    chain = Path(folder) / "spec" / "chain"
+    """The nominal run and each sample of the emission bench at tt, in sample order."""
+    bench = Path(folder) / "spec" / "emission"
     found = []
-    for run in chain.glob("tt*"):
+    for run in bench.glob("tt*"):
         match = re.fullmatch(r"tt(?:_sample_(\d+))?", run.name)
         if match:
             label = f"sample {match[1]}" if match[1] else "nominal"
             found.append((int(match[1] or 0), label, read_post(run / "post.log")))
     if not any(index for index, _, _ in found):
-        raise BadData(f"{chain}: no mismatch sample ran")
+        raise BadData(f"{bench}: no mismatch sample ran")
     return [(label, values) for _, label, values in sorted(found, key=lambda item: item[0])]
 
 
@@ -75,14 +75,14 @@ def report(folder, status, made, target, command):
     when, _, where = (Path(made).read_text().strip() if Path(made).is_file() else "").partition(" ")
     when, where = when or "an unrecorded date", where or "from an unrecorded commit"
     lines = ["LO emission", "===========", "",
-             "The chain bench prints lo_leakage_dbm, the largest of the powers at f_LO, 2 f_LO, 3 f_LO and 4 f_LO",
+             "The emission bench prints lo_leakage_dbm, the largest of the powers at f_LO, 2 f_LO, 3 f_LO and 4 f_LO",
              "that the chain sends into the 50 ohm antenna source, |V_k|^2 / (2 x 50 ohm) from single-bin DFTs of",
-             "v(rfin) over the 100 ns window of the conversion gain (244 LO periods), with the receiver in its",
-             "package. The nominal circuit with the bench's complementary LO is exactly symmetric, so its odd",
-             "harmonics cancel to numerical zero and the row lo_leakage reads the even ones at every corner. The",
-             "fixed-seed mismatch samples below show the odd ones too. The limit of the row is -60 dBm.", "",
+             "v(rfin), with the receiver in its package, the LO running and no RF tone. It steps at most 2 ps and",
+             "reads a window of whole LO periods after the start has settled. The complementary LO of the bench",
+             "leaves the odd harmonics to the small asymmetry of the drawn cells in the nominal run, and the",
+             "fixed-seed mismatch samples below show them under mismatch. The limit of the row is -60 dBm.", "",
              f"This page is written by ``{command}`` (``benches/leakage.py``), from ``signoff sim benches/leakage.toml",
-             f"chain --corner tt``. The run below was made on {when} {where}, in ``{folder.name}`` under ``build``.", ""]
+             f"emission --corner tt``. The run below was made on {when} {where}, in ``{folder.name}`` under ``build``.", ""]
     # signoff sim also ends with exit status 1 when a row is not met, so the figures decide
     try:
         rows = runs(folder)

@@ -106,6 +106,57 @@ def test_vdd_lo_ripple_is_the_peak_to_peak_over_the_window():
     assert result["vdd_lo_ripple_mv"] == pytest.approx(8.0, rel=1e-3)
 
 
+def emission_table(amplitudes, periods=10, ripple=4e-3):
+    """The emission bench's table: whole LO periods, LO harmonics of the given peak amplitudes on v(rfin)."""
+    time = window(start=20e-9, length=periods / F_LO, step=1 / F_LO / 400)
+    rfin = np.zeros_like(time)
+    for harmonic, amplitude in amplitudes.items():
+        rfin = rfin + amplitude * np.cos(2 * np.pi * harmonic * F_LO * time - 0.7 * harmonic)
+    supply_lo = 1.2 + ripple / 2 * np.sin(2 * np.pi * 2 * F_LO * time)
+    return {"time": time, "rfin": rfin, "supply_lo": supply_lo}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_emission_reads_each_harmonic_and_the_largest_in_either_order(order):
+    amplitudes = dict(zip((1, 2, 3, 4), [0.3e-3, 1e-3, 0.05e-3, 0.4e-3][::order]))
+    result = figures.emission(emission_table(amplitudes), F_LO)
+    print("emission figures", result)
+    for harmonic, amplitude in amplitudes.items():
+        assert result[f"lo_h{harmonic}_dbm"] == pytest.approx(dbm(amplitude), abs=1e-6)
+    assert result["lo_leakage_dbm"] == pytest.approx(-50.0, abs=1e-6)
+    assert result["vdd_lo_ripple_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_emission_and_chain_measure_a_harmonic_alike():
+    chain = figures.chain(leakage_table({4: 0.6e-3}), 1.2, F_LO, F_RF)
+    emission = figures.emission(emission_table({4: 0.6e-3}), F_LO)
+    print("4 f_LO from the chain", chain["lo_h4_dbm"], "and from the emission bench", emission["lo_h4_dbm"])
+    assert emission["lo_h4_dbm"] == pytest.approx(chain["lo_h4_dbm"], abs=1e-6)
+
+
+def test_emission_refuses_garbled_data(tmp_path):
+    table = emission_table({4: 1e-3})
+    # A window of part LO periods
+    with pytest.raises(figures.BadData):
+        figures.emission({name: values[:-37] for name, values in table.items()}, F_LO)
+    # A collapsed LO supply
+    with pytest.raises(figures.BadData):
+        figures.emission(emission_table({4: 1e-3}, ripple=3.0), F_LO)
+    # A run without the LO supply, or with no file at all
+    del table["supply_lo"]
+    with pytest.raises(figures.BadData):
+        figures.emission(table, F_LO)
+    assert figures.main(["emission", "--dir", str(tmp_path)]) == 1
+
+    # A garbled number in the written file
+    write_wrdata(tmp_path / "emission.txt", emission_table({4: 1e-3}))
+    assert figures.main(["emission", "--dir", str(tmp_path)]) == 0
+    text = (tmp_path / "emission.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "emission.txt").write_text("\n".join(text) + "\n")
+    assert figures.main(["emission", "--dir", str(tmp_path)]) == 1
+
+
 def test_lo_leakage_refuses_garbled_data(tmp_path):
     table = leakage_table({2: 1e-3})
     # A window of part LO periods

@@ -8,11 +8,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import leakage  # noqa: E402
 
-FIGURES = {"cg_db": 23.6, "power_mw": 8.2, "offset_lo_mv": 0.08, "vdd_lo_ripple_mv": 9.1}
+FIGURES = {"vdd_lo_ripple_mv": 9.1}
 
 
 def write_run(folder, name, harmonics):
-    run = folder / "spec" / "chain" / name
+    run = folder / "spec" / "emission" / name
     run.mkdir(parents=True)
     values = FIGURES | {f"lo_h{k}_dbm": value for k, value in zip((1, 2, 3, 4), harmonics)}
     values["lo_leakage_dbm"] = max(harmonics)
@@ -44,7 +44,7 @@ def test_report_of_a_failed_or_garbled_run_says_so(tmp_path):
     assert "gave no figures" in target.read_text() and "unrecorded" in target.read_text()
     # A sample whose figures are garbled
     write_run(folder, "tt_sample_1", [-70, -90, -85, -52.0])
-    post = folder / "spec" / "chain" / "tt_sample_1" / "post.log"
+    post = folder / "spec" / "emission" / "tt_sample_1" / "post.log"
     post.write_text(post.read_text().replace("lo_h3_dbm = -85", "lo_h3_dbm = -8x5"))
     assert leakage.report(folder, 0, tmp_path / "made", target, "make leakage") == 1
     # A run whose rows failed still gives its figures, and the page says how signoff sim ended
@@ -54,7 +54,7 @@ def test_report_of_a_failed_or_garbled_run_says_so(tmp_path):
     assert leakage.report(folder, 1, tmp_path / "made", target, "make leakage") == 0
     assert "exit status 1" in target.read_text()
     # A run that ended before any sample
-    (folder / "spec" / "chain" / "tt_sample_1" / "post.log").unlink()
+    (folder / "spec" / "emission" / "tt_sample_1" / "post.log").unlink()
     assert leakage.report(folder, 2, tmp_path / "made", target, "make leakage") == 1
     assert "exit status 2" in target.read_text()
 
