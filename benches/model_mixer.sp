@@ -41,7 +41,7 @@ rlo_p lo_drive_p lo_in_p 200
 rlo_n lo_drive_n lo_in_n 200
 
 * LO buffer, mixer and baseband amplifier, as in the receiver
-xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo lo_buffer
+xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo vss lo_buffer
 xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
 xbb if_p if_n bb_p bb_n vcmi vbb vdd vss bb_amp
 xwire_lo_p lo_p 0 cparasitic c=8f

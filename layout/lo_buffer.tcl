@@ -12,6 +12,9 @@ set decoupling {250 1 25}
 set copies {across 5 damped 3}
 set damping {64 2}
 
+# Return capacitors from ground to vdd and vss: MIM width and length
+set return_mim {72 38}
+
 set bus_space 1.2
 set centre_gap 3.0
 set stage_gap 2.5
@@ -367,11 +370,39 @@ set east_edge [expr {$east_end + 0.5}]
 rect metal3 $west_edge [expr {$bus_y(vss) - 0.75}] $east_edge [expr {$bus_y(vss) + 0.75}]
 rect metal3 $west_edge [expr {$bus_y(vdd) - 0.75}] $east_edge [expr {$bus_y(vdd) + 0.75}]
 
+# Return capacitors over the decoupling blocks, the one to vdd to the west and the one to vss to the
+# east. Each bottom plate leaves on a Metal5 tab to its supply's spine, clear of the MIM by more than
+# MIM.i, and the top plates share one TopMetal1 strap, the ground port.
+lassign $return_mim mim_width mim_length
+set mim_south [expr {$bus_y(vss) + 1.6}]
+set mim_north [expr {min($bus_y(vdd), $resistor_bottom) - 1.6}]
+set mim_y [expr {($mim_south + $mim_north) / 2.0}]
+set mim_half_length [expr {$mim_length / 2.0}]
+set mim_half_width [expr {$mim_width / 2.0}]
+set mim_west_x [expr {$across(centre) + 0.5}]
+set mim_east_x [expr {$damped(centre) - 0.5}]
+place cap_cmim return_vdd $mim_west_x $mim_y w $mim_width l $mim_length wmax 75 lmax 75
+place cap_cmim return_vss $mim_east_x $mim_y w $mim_width l $mim_length wmax 75 lmax 75
+
+# Bottom plate tabs out over the supply buses and across to the spines
+set tab_east [expr {$mim_east_x + $mim_half_width - 1.0}]
+foreach {x spine_x via_y} [list $across(centre) $across(centre) $bus_y(vdd) $tab_east $damped(outer_east) $bus_y(vss)] {
+    set out [expr {$via_y > $mim_y ? 1 : -1}]
+    rect metal5 [expr {$x - 0.6}] [expr {$mim_y + $out * $mim_half_length}] [expr {$x + 0.6}] [expr {$via_y + $out * 0.6}]
+    rect metal5 [expr {min($x, $spine_x) - 0.6}] [expr {$via_y - 0.6}] [expr {max($x, $spine_x) + 0.6}] [expr {$via_y + 0.6}]
+    square via4 $spine_x $via_y 0.1
+    square metal4 $spine_x $via_y 0.3
+}
+
+# Top plates joined on TopMetal1
+rect metal6 [expr {$mim_west_x + $mim_half_width - 1.5}] [expr {$mim_y - 1.0}] [expr {$mim_east_x - $mim_half_width + 1.5}] [expr {$mim_y + 1.0}]
+
 # Port labels on metal
 set index 1
 foreach {net layer x y} [list lo_in_p metal4 [expr {$input_x}] $south_edge lo_in_n metal4 [expr {-$input_x}] $south_edge \
         lo_p metal4 [expr {-$output_x}] [expr {$north_edge - 0.5}] lo_n metal4 $output_x [expr {$north_edge - 0.5}] \
-        vdd metal3 $west_edge [expr {$bus_y(vdd) - 0.2}] vss metal3 $west_edge [expr {$bus_y(vss) - 0.2}]] {
+        vdd metal3 $west_edge [expr {$bus_y(vdd) - 0.2}] vss metal3 $west_edge [expr {$bus_y(vss) - 0.2}] \
+        ground metal6 -1.0 [expr {$mim_y - 0.8}]] {
     if {$layer eq "metal4"} {
         box values [snap [expr {$x - 0.14}]]um [snap $y]um [snap [expr {$x + 0.14}]]um [snap [expr {$y + 0.5}]]um
     } else {

@@ -13,8 +13,8 @@ xld lna_p lna_n coil l=9n
 * Bias
 xbias vbn vbp vmix vcmi vbb vdd vss bias_gen
 
-* LO buffer on its own supply and ground, mixer on vss
-xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo lo_buffer
+* LO buffer on its own supply and ground, returned to vss through its capacitors, mixer on vss
+xlo lo_in_p lo_in_n lo_p lo_n vdd_lo vss_lo vss lo_buffer
 xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
 
 * Baseband amplifier

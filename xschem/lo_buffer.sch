@@ -11,6 +11,7 @@ C {iopin.sym} -380 -340 0 0 {name=p3 lab=lo_p}
 C {iopin.sym} -380 -300 0 0 {name=p4 lab=lo_n}
 C {iopin.sym} -380 -260 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -380 -220 0 0 {name=p6 lab=vss}
+C {iopin.sym} -380 -180 0 0 {name=p7 lab=ground}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=M1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -240 0 0 {name=l2 lab=lo_in_p}
@@ -76,3 +77,12 @@ C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=R9 w=64u l=2u model=rppd body=vss spic
 C {lab_pin.sym} 1000 670 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1000 730 0 0 {name=l46 lab=damp}
 T {9.2 ohm, near the 8.9 ohm characteristic impedance of the 2 nH, 0.4 ohm bond-wire loop around 25 pF (712 MHz, Q 22 undamped)} 1040 680 0 0 0.15 0.15 {}
+T {Return of the switches' LO common-mode current, from the receiver's ground (ground) to both LO rails} -400 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C1 model=cap_cmim w=72u l=38u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=l47 lab=ground}
+C {lab_pin.sym} 0 1030 0 0 {name=l48 lab=vdd}
+T {4.2 pF to vdd, equal to C2, so that ground sees the mid-point of vdd and vss, which the loop current of the two LO bond wires leaves still; 4 f_LO at the antenna fell from -52.7 to -68.2 dBm at tt} 40 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=C2 model=cap_cmim w=72u l=38u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 970 0 0 {name=l49 lab=ground}
+C {lab_pin.sym} 500 1030 0 0 {name=l50 lab=vss}
+T {4.2 pF to vss; one capacitor to vss alone gave -73.7 dBm at 4 f_LO but raised 2 f_LO to -57.2 dBm with the buffer's own current} 540 980 0 0 0.15 0.15 {}

@@ -26,5 +26,8 @@ T {vdd} -30 -26 0 0 0.15 0.15 {}
 L 4 20 30 20 50 {}
 B 5 17.5 47.5 22.5 52.5 {name=vss dir=inout}
 T {vss} 10 14 0 0 0.15 0.15 {}
+L 4 40 30 40 50 {}
+B 5 37.5 47.5 42.5 52.5 {name=ground dir=inout}
+T {ground} 30 14 0 0 0.15 0.15 {}
 T {@symname} 0 -8 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -50 0 0 0.2 0.2 {hcenter=true}
