@@ -1,6 +1,9 @@
 * Chain conversion of a tone 20 MHz above the LO, the LO power sent back into the antenna, and the
 * ripple of the LO buffer's supply, in the package
 
+* lo_leakage_dbm here is a rough figure with no row. The 10 ps step reads 4 f_LO several dB off,
+* so the row lo_leakage reads benches/emission.sp.
+
 .include ../spice/coil.spice
 .include ../spice/rxfe.spice
 .include ../spice/package.spice
