@@ -9,8 +9,9 @@
 .param t_lo={1 / f_lo}
 
 * Step limit, settle and window of whole LO periods
-* At tt a 1 ps step limit moved every harmonic by under 0.25 dB against 2 ps, and a settle of 20 ns by
-* under 0.01 dB against 10 ns. The chain's 10 ps step reads 4 f_LO several dB off.
+* At tt a 1 ps step limit moved no harmonic by more than 0.25 dB against 2 ps, and a settle of 20 ns
+* none by more than 0.1 dB against 10 ns, with and without the LO buffer's return capacitors. The
+* chain's 10 ps step reads 4 f_LO several dB off.
 .param step_limit=2p
 .param settle=10n
 .param periods=10
