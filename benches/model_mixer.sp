@@ -46,8 +46,8 @@ xmix lna_p lna_n lo_p lo_n vmix if_p if_n vss mixer
 xbb if_p if_n bb_p bb_n vcmi vbb vdd vss bb_amp
 xwire_lo_p lo_p 0 cparasitic c=3.0f
 xwire_lo_n lo_n 0 cparasitic c=3.0f
-xwire_if_p if_p 0 cparasitic c=5.0f
-xwire_if_n if_n 0 cparasitic c=5.0f
+xwire_if_p if_p 0 cparasitic c=7.4f
+xwire_if_n if_n 0 cparasitic c=7.4f
 
 * Test current into the mixer output, off until the baseband gain is taken
 iinject if_n if_p dc 0 ac 0

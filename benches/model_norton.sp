@@ -15,8 +15,8 @@ xbias vbn vbp vmix vcmi vbb vdd vss bias_gen
 xwire_vbn vbn 0 cparasitic c=8.9f
 xwire_vbp vbp 0 cparasitic c=12.4f
 xwire_vmix vmix 0 cparasitic c=34.2f
-xwire_vcmi vcmi 0 cparasitic c=42.9f
-xwire_vbb vbb 0 cparasitic c=42.9f
+xwire_vcmi vcmi 0 cparasitic c=40.5f
+xwire_vbb vbb 0 cparasitic c=40.5f
 
 * Keep the DC path of L_D, open at RF
 lshort lna_p lna_n 1

@@ -26,12 +26,12 @@ xwire_lna_p lna_p vss cparasitic c=8.5f
 xwire_lna_n lna_n vss cparasitic c=8.5f
 xwire_lo_p lo_p vss cparasitic c=3.0f
 xwire_lo_n lo_n vss cparasitic c=3.0f
-xwire_if_p if_p vss cparasitic c=5.0f
-xwire_if_n if_n vss cparasitic c=5.0f
+xwire_if_p if_p vss cparasitic c=7.4f
+xwire_if_n if_n vss cparasitic c=7.4f
 xwire_vbn vbn vss cparasitic c=8.9f
 xwire_vbp vbp vss cparasitic c=12.4f
 xwire_vmix vmix vss cparasitic c=34.2f
-xwire_vcmi vcmi vss cparasitic c=42.9f
-xwire_vbb vbb vss cparasitic c=42.9f
+xwire_vcmi vcmi vss cparasitic c=40.5f
+xwire_vbb vbb vss cparasitic c=40.5f
 
 .ends rxfe
