@@ -31,8 +31,8 @@ cadc_n bb_n vss 1p
 
 .save v(bb_p) v(bb_n) v(src)
 
-* Settle for 50 ns as the chain bench does, then keep one period of the 5 MHz spacing
-.option method=gear
+* Settle for 50 ns, then keep one period of the 5 MHz spacing, solved with KLU as the chain is
+.option method=gear klu
 .tran 2p 250n 50n 10p
 
 .control

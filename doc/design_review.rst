@@ -438,3 +438,117 @@ change and no DC fault, and reported one fault.
        gives 5.85 mV at fast_cold (``signoff sim`` run of model_blocks).
      - ``test_offset_of_two_tail_devices_adds_their_current_through_the_transimpedance``, and the
        model's ``offset_sigma_mv`` beside bb_offset in the datasheet
+
+Fourth release
+--------------
+
+The fourth release gives the LO buffer a supply and ground of its own, decouples every supply on chip,
+puts the package model into every bench that instantiates rxfe, repairs the replica, the baseband tail
+and the finger merge, and draws lo_buffer, mixer and bb_amp. The review of the third release left the
+cases below for it, each under its own heading with the run or test that covers it. Figures named
+"design run" come from ``signoff sim`` of one bench at the corner named, on the extracted cells, while
+the change was made. The figures of the landing are in the README and the datasheet.
+
+Shared supplies
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With one bond wire (1 nH, 0.2 ohm) on vdd and on vss at tt, the LO buffer's current pulses
+       bounced both by 70 to 80 mV at 4.88 GHz, the second LO harmonic reached -23.4 dBm at the
+       antenna and the conversion gain fell from 23.68 to 20.32 dB.
+     - serious
+     - lo_buffer runs from vdd_lo and vss_lo, ports of rxfe of their own, with 15.4 pF of PMOS
+       capacitors straight across them and 9.2 pF behind 9.2 ohm of rppd. A 6.7 pF MIM decouples vdd
+       to vss beside the LNA core. ``spice/package.spice`` puts the bond wires of the package table
+       into every bench that instantiates rxfe and into the model's block decks. In the design run of
+       the chain at tt the second LO harmonic at the antenna is -74.5 dBm and the gain 23.24 dB.
+     - every bench with the package, rows conversion_gain and lo_leakage at every corner
+
+Replica ratio and common mode after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The LNA held 56 NMOS against 52 PMOS units and the replica 8 against 8, so out_p and out_n sat
+       26 to 54 mV below the replica drain (-45.3 mV at tt in the headroom design run). A replica of
+       unit counts alone would still miss by 6 to 13 mV, because L_in's DC resistance lowers the CG
+       current by about 58 uA.
+     - serious, and minor for the common mode after the repair
+     - The replica is a quarter of the LNA's unit counts, 13 PMOS, 8 CS and 6 CG units, with the CG
+       units on 8.2 ohm of rppd, a quarter-scale copy of L_in's 2.04 ohm. The headroom design runs
+       gave cm_error_mv of -6.28, 1.31, -6.69, -7.06, 3.15 and -1.84 mV at the six corners.
+     - row lna_cm_error at every corner
+
+Split baseband tail
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The split tail put the tail devices' noise and mismatch into the differential output. The
+       two tail devices gave 20 % and the resistor between them 18 % of the amplifier's own output
+       noise, and the 3-sigma offset rose from 16.4 to 21.8 mV.
+     - serious
+     - One tail of 240/0.2 um with 222 ohm of rppd in each source, kept after the comparison below.
+       vcmi rises to 0.78 V at tt to give the tail back its margin.
+     - rows bb_offset, cascade_nf and iip3, and the comparison below
+
+Both designs ran with every cell from its schematic, so that only the tail differed.
+
+=====================================  ======================  =================  ===================
+Figure                                 Bench, corner           Split tail         One tail, resistor
+                                                                                  in each source
+=====================================  ======================  =================  ===================
+Baseband midband gain                  model blocks, tt        4.91 dB            4.38 dB
+Amplifier's own output noise, 20 MHz   .noise, tt              10.5 nV/rtHz       8.9 nV/rtHz
+Same, at slow_hot_bcs                  .noise                  10.3 nV/rtHz       9.1 nV/rtHz
+Tail devices' share of that noise      .noise, tt              28 %               0 %
+Offset, 3 sigma of 30 samples          offset, fast_cold       22.8 mV            9.0 mV
+Model in-band IIP3                     model, tt               -8.16 dBm          -7.64 dBm
+Tail device margin, nominal / 3 sigma  headroom, slow_hot_bcs  29.8 / 12.5 mV     24.5 / 1.4 mV
+=====================================  ======================  =================  ===================
+
+The single tail gives 2.5 times less offset, less noise and a higher IIP3 for 0.5 dB of gain. The
+split tail's offset came mostly from the two tail devices' draw of L. The single tail's margin at
+slow_hot_bcs was restored by the higher vcmi (36.7 mV nominal and 15.5 mV at 3 sigma of 30 samples on
+the extracted amplifier).
+
+Mismatch draws of the merged fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``layout/merge_fingers.py`` joined fingers by geometry, so the CS's 32 fingers became 8 devices
+       with 8 mismatch draws against the schematic's 4 instances, and the end fingers of each instance
+       made a line of their own.
+     - serious
+     - The merge gives each schematic instance one device line with its finger count as m and the
+       mean junction geometry of its fingers, which keeps every area and perimeter. lna_balun now
+       merges into 30 lines for 28 schematic devices and two end-dummy lines, bias_gen into 70, and
+       the run fails when an instance's finger count differs from the extraction's.
+     - ``test_unequal_end_fingers_still_give_one_device_per_instance``,
+       ``test_finger_count_against_the_schematic_fails``, rows balun_imbalance and balun_phase_error
