@@ -26,3 +26,18 @@ proc place {device name x y args} {
     select clear
     return [list $width $height]
 }
+
+# Square of half-width half centred on x y
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Tap ring of kind ps or ns around a box
+proc tap_ring {kind x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect metal1 $a $b $c $d
+        rect ${kind}d $a $b $c $d
+        rect ${kind}c [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    }
+}

@@ -21,10 +21,6 @@ set stage_gap 2.5
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Run Metal4 from y to the bus of net and drop a via on it
 proc drop {net x y} {
     global bus_y reach
@@ -100,16 +96,6 @@ proc transistor {name type finger length fingers first y drain gate source side 
             square via3 $cx $gate_y 0.1
             drop $gate $cx $gate_y
         }
-    }
-}
-
-# Tap ring of kind ps or ns around a box
-proc tap_ring {kind x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect metal1 $a $b $c $d
-        rect ${kind}d $a $b $c $d
-        rect ${kind}c [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
     }
 }
 

@@ -35,10 +35,6 @@ set bus_width 0.6
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Stack from Metal2 to Metal3 on pads
 proc via_m2_m3 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
@@ -56,16 +52,6 @@ proc via_m3_m4 {x y} {
 # Vertical Metal4 line between two heights
 proc riser {x y1 y2} {
     rect metal4 [expr {$x - 0.14}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.14}] [expr {max($y1, $y2) + 0.3}]
-}
-
-# Tap ring of kind ps or ns around a box
-proc tap_ring {kind x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        rect metal1 $a $b $c $d
-        rect ${kind}d $a $b $c $d
-        rect ${kind}c [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
-    }
 }
 
 # MIM with its top plate taken out east and its bottom plate west, each down to Metal3
