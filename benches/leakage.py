@@ -3,30 +3,18 @@
 import argparse
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches")]
 from figures import BadData  # noqa: E402
+from model_bench import revision  # noqa: E402
 
 NAMES = ["lo_h1_dbm", "lo_h2_dbm", "lo_h3_dbm", "lo_h4_dbm", "lo_leakage_dbm", "vdd_lo_ripple_mv"]
 HEADINGS = ["Run", "f_LO", "2 f_LO", "3 f_LO", "4 f_LO", "Largest", "vdd_lo ripple"]
 UNITS = ["", "dBm", "dBm", "dBm", "dBm", "dBm", "mV"]
 LIMIT_DBM = -60.0
-
-
-def revision():
-    """The commit that a run was made from, and whether the tree held changes beside this page."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                                 text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "outside a git checkout"
-    changed = [line for line in changes.stdout.splitlines() if not line.endswith("doc/leakage.rst")]
-    return f"at commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
 
 
 def read_post(path):
@@ -119,7 +107,7 @@ def main(argv=None):
     parser.add_argument("--command", default="make leakage")
     args = parser.parse_args(argv)
     if args.kind == "made":
-        Path(args.made).write_text(f"{datetime.date.today().isoformat()} {revision()}\n")
+        Path(args.made).write_text(f"{datetime.date.today().isoformat()} {revision('doc/leakage.rst')}\n")
         return 0
     return report(args.folder, args.status, args.made, args.target, args.command)
 

@@ -156,15 +156,15 @@ def bench(kind, environment):
     show(found, runs.folder)
 
 
-def revision():
-    """The commit that a run was made from, and whether the tree held changes beside it."""
+def revision(page="doc/linearity.rst"):
+    """The commit that a run was made from, and whether the tree held changes beside the page it writes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
         changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
                                  text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return "outside a git checkout"
-    changed = [line for line in changes.stdout.splitlines() if not line.endswith("doc/linearity.rst")]
+    changed = [line for line in changes.stdout.splitlines() if not line.endswith(page)]
     return f"at commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
 
 
