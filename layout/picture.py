@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["bias_gen", "lna_balun", "lo_buffer", "mixer"]
+CELLS = ["lna_balun", "bias_gen", "lo_buffer", "mixer", "bb_amp"]
 COLOURS = {
     (1, 0): 0x30B030, (5, 0): 0xD03030, (8, 0): 0x3050D0, (10, 0): 0xD0A000,
     (30, 0): 0x00A0A0, (50, 0): 0xA000A0, (67, 0): 0x806040, (126, 0): 0x505050,
