@@ -56,7 +56,8 @@ iinject if_n if_p dc 0 ac 0
 cadc_p bb_p vss 1p
 cadc_n bb_n vss 1p
 
-.option method=gear
+* KLU gave the model bench the same figures to five digits at tt, in a quarter of the time of this deck
+.option method=gear klu
 
 .control
 echo "* mixer block" > mixer.txt

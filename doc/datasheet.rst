@@ -7,7 +7,8 @@ active balun LNA amplifies the antenna signal and splits it into two antiphase o
 double-balanced voltage-mode passive mixer, driven by two CMOS inverter LO buffers, converts them to
 baseband, and a resistively loaded baseband amplifier with common-mode feedback drives the ADC. A
 replica bias generator sets every current in the chain and holds the LNA output common mode. The chain
-runs from one supply with sg13_lv devices only and holds no logic or trim.
+runs from sg13_lv devices only and holds no logic or trim. The LO buffer has a supply and ground of its
+own, vdd_lo and vss_lo, so that its current pulses stay off the LNA's supply.
 
 Block diagram
 -------------
@@ -19,6 +20,7 @@ Block diagram
       L_in to vss       vbn  vbp                     lo_p  lo_n             vcmi  vbb
                          │    │                        ▲    ▲                 │    │
                        bias_gen ─── vmix to mixer     lo_buffer ◄── lo_in_p, lo_in_n
+                                                     (vdd_lo, vss_lo)
 
 The CG stage matches the input and the CS stage cancels the CG's channel noise at the differential
 output. Both paths must deliver equal signal currents into equal node admittances, so the two outputs
@@ -54,10 +56,30 @@ The top cell is ``rxfe`` in ``spice/rxfe.spice``.
      - The ADC input, 1 pF to vss on each pin. The outputs sit at 0.7 vdd.
    * - vdd
      - Supply
-     - 1.08 to 1.32 V.
+     - 1.08 to 1.32 V, for the LNA, the bias generator and the baseband amplifier.
    * - vss
      - Ground
-     - Substrate and ground.
+     - Substrate and ground, on the exposed pad.
+   * - vdd_lo
+     - LO supply
+     - The same supply as vdd on the board, through a pin and bond wire of its own. It feeds the LO
+       buffer only.
+   * - vss_lo
+     - LO ground
+     - The board's ground, through a pin and bond wire of its own. It returns the LO buffer's current.
+
+Package and supplies
+--------------------
+
+Every figure is simulated with a package model (``spice/package.spice``) that puts one bond wire
+between the board's ideal supply or ground and each supply and ground pin: 1 nH and 0.2 ohm on vdd,
+vdd_lo and vss_lo, and 0.2 nH and 0.05 ohm on vss, which stands for the exposed pad with several down
+bonds. rfin and the LO inputs carry no bond wire, because your matching network on the board absorbs it.
+Inside the chip, 15.4 pF of PMOS capacitors decouple vdd_lo to vss_lo, and 9.2 pF more sit behind 9.2 ohm,
+which damps the loop of the two LO bond wires. Two 4.2 pF MIM capacitors from vss to vdd_lo and to vss_lo
+return the mixer switches' LO current on chip, which keeps the LO harmonics that reach the antenna under
+-60 dBm. A 6.7 pF MIM decouples vdd to vss beside the LNA. The coils L_in and L_D are lumped models with a
+Q of 10 at 2.44 GHz.
 
 Operating conditions
 --------------------
@@ -149,11 +171,10 @@ The From column is read from the netlists that each row's bench simulated:
    * - From
      - Meaning
    * - extracted
-     - Every cell of the bench comes from its extracted layout (Magic, capacitance only, equal fingers
-       merged).
+     - Every cell of the bench comes from its extracted layout (Magic, capacitance only, the fingers
+       of each schematic instance merged into one device).
    * - extracted core
-     - lna_balun and bias_gen come from their extracted layouts, and lo_buffer, mixer and bb_amp from
-       their schematics with estimated wire loads.
+     - Some cells come from their extracted layouts and the others from their schematics.
    * - schematic
      - Every cell comes from its schematic.
    * - model
@@ -176,11 +197,9 @@ from the model alone.
 
 .. include:: datasheet/model.rst
 
-The model's offset is one sigma. Three times it is 12 to 18 mV at the four corners of the offset row,
-against 14 to 22 mV for the bb_offset row's mean and 3 sigma of 30 samples in the same run, so the
-model reads 2 to 5 mV low. The model's IIP3 adds the blocks' products in phase, so it is a worst case:
-the two-tone chain transient of ``make linearity`` measured -9.23 dBm at tt against the model's
--10.80 dBm (``doc/linearity.rst``).
+The model's offset is one sigma, beside the bb_offset row's mean and 3 sigma of 30 samples in the
+results above. The model's IIP3 adds the blocks' products in phase, so it is a worst case:
+``doc/linearity.rst`` holds the two-tone chain transient of ``make linearity`` beside it.
 
 Noise figure and minimum noise figure
 -------------------------------------
@@ -201,14 +220,16 @@ Curves
 
 .. include:: datasheet/curves.rst
 
-Drawn core
-----------
+Drawn cells
+-----------
 
-lna_balun and bias_gen are drawn by ``layout/lna_balun.tcl`` and ``layout/bias_gen.tcl`` with the
-PDK's device generators, and are clean in DRC and LVS. In lna_balun the CG, the CS, the CS's gate-off
-copy and the dummies share one NMOS row in a common-centroid order by instance, and the two PMOS sources
-share one PMOS row. out_p and out_n run as a symmetric pair to the east edge, each with six tuning
-units. The pictures are drawn from the built GDS by ``layout/picture.py`` (``make pictures``).
+Every cell is drawn by one Magic script in ``layout/`` with the PDK's device generators and is clean in
+DRC and LVS. In lna_balun the CG, the CS, the CS's gate-off copy and the dummies share one NMOS row in a
+common-centroid order by instance, and out_p and out_n run as a symmetric pair to the east edge, each
+with six tuning units. The mixer's four switches form a common-centroid cross-quad, the LO buffer's two
+chains are mirrored with lo_p and lo_n of equal length, and the baseband pair sits in common centroid
+between the halves of its tail. The pictures are drawn from the built GDS by ``layout/picture.py``
+(``make pictures``).
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +241,19 @@ units. The pictures are drawn from the built GDS by ``layout/picture.py`` (``mak
      - .. image:: bias_gen.png
           :width: 300px
 
+.. list-table::
+   :header-rows: 1
+
+   * - lo_buffer
+     - mixer
+     - bb_amp
+   * - .. image:: lo_buffer.png
+          :width: 200px
+     - .. image:: mixer.png
+          :width: 200px
+     - .. image:: bb_amp.png
+          :width: 200px
+
 Making this datasheet
 ---------------------
 
@@ -230,7 +264,6 @@ into ``doc/datasheet/``. It stops with an error when a corner's file is missing 
 The run is named after the commit you are on, so run it on the commit that made ``build/signoff``, or
 name the run yourself with ``RUN_NAME`` (``make datasheet RUN_NAME="..."``).
 
-The plots and tables in this version come from the CI run of commit 1c9b942 (``.ci/run`` on a clean
-clone with an empty HOME, 2026-12-20, 1133 s on 8 cores), in which both configurations ended SIGNOFF
-PASS. They were written by ``python3 doc/datasheet.py build/signoff`` on that run's folders. Later
-commits change only documents.
+The plots and tables in this version come from the CI run of commit {{COMMIT}} (``.ci/run`` on a clean
+clone with an empty HOME, {{DATE}}, {{CI_WALL}} on 8 cores), in which {{VERDICTS}}. They were written by
+``python3 doc/datasheet.py build/signoff`` on that run's folders. {{LATER}}

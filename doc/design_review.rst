@@ -552,3 +552,111 @@ Mismatch draws of the merged fingers
        the run fails when an instance's finger count differs from the extraction's.
      - ``test_unequal_end_fingers_still_give_one_device_per_instance``,
        ``test_finger_count_against_the_schematic_fails``, rows balun_imbalance and balun_phase_error
+
+NF against its limit
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At slow_hot the NF sat 0.33 dB below its limit on ideal supplies, with 8.3 of 24 mW used. A
+       package or a real coil can take that room.
+     - minor
+     - Not reached. With the package and all five cells drawn, the shorter gate rails of bb_amp give
+       4.229 dB at slow_hot, 0.271 dB of room. Three attempts on the bias failed against the replica
+       amplifier's DC rule (``doc/failures.rst``, Noise room).
+     - row lna_nf_room (at most 4.2 dB), open in ``signoff/pending``, and row lna_nf
+
+Provenance of the documents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The datasheet said that later commits change only documents while they changed benches and the
+       model, ``doc/linearity.rst`` recorded a run on an uncommitted tree, and the README called the
+       extracted core schematic.
+     - minor
+     - The README and the datasheet are written from the CI run of this landing, and both mark each
+       figure extracted, schematic or model with the same word, taken from the cells that each bench
+       simulated. ``make linearity`` was run again on a committed tree.
+     - the README's results table, ``doc/datasheet.rst`` and ``doc/linearity.rst``
+
+Odd LO harmonics
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The nominal circuit and the bench's complementary LO are symmetric, so the LO fundamental and
+       third harmonic at rfin came out near -201 dBm, numerical zero, while five mismatch samples
+       gave -77.9 dBm at f_LO.
+     - minor
+     - The row lo_leakage takes the largest of all four harmonics at every corner. With the mixer
+       and the LO buffer drawn, the odd ones are no longer zero in the nominal circuit (-74.6 dBm at
+       f_LO at tt). ``make leakage`` takes all four from five fixed-seed mismatch samples at tt.
+     - row lo_leakage, ``doc/leakage.rst``
+
+The LO supply loop
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The vdd_lo and vss_lo bond wires sit in series around the decoupling, a loop of 2 nH and
+       0.4 ohm that resonates at 712 MHz with 25 pF, with a Q of 22.
+     - minor
+     - 9.2 pF of the 24.6 pF sit behind 9.2 ohm of rppd, near the loop's 8.9 ohm. The fresh review
+       below computed a Q of 3.4 at 729 MHz, and an LO start settles within 1 mV in 3.7 ns against
+       17.6 ns undamped.
+     - the chain's and the emission bench's ``vdd_lo_ripple_mv`` at every corner, row lo_leakage
+
+Review of the supply split
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply split, the decoupling and the package were read by a reviewer who had no part in them,
+with the architecture and the change, before the LO buffer's layout was finished. The reviewer ran
+the chain at tt, fast_cold and slow_hot, hand decks of the LO domain and of the emission at three
+step limits, and a one-device deck of the PMOS capacitor's leakage. Both faults below were shown by
+runs. The supply loop, the bench wiring of the package, the IR drops and the decoupling's leakage
+(0.42 uA for the 25 pF at fast_hot_wcs) were found sound. The odd harmonics under mismatch, the model
+bench and the loop benches under the package were not checked by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - lo_leakage failed at every corner run, by 2 to 12 dB, at 4 f_LO (-51.6 dBm at tt, -48.1 dBm
+       at fast_cold), through the vss bond wire. With an ideal vss bond wire it fell to -66.4 dBm.
+     - serious
+     - Two equal MIM capacitors in lo_buffer from the chip's vss to both LO rails return the
+       switches' LO common-mode current on chip (``doc/failures.rst``).
+     - row lo_leakage at every corner
+   * - The chain's 10 ps step limit read 4 f_LO 3.7 dB high and 2 f_LO 15.7 dB low at tt.
+     - serious for the figure
+     - The emission bench, with no tone and a 2 ps step limit, judges lo_leakage.
+     - the emission bench's convergence runs in ``doc/failures.rst``

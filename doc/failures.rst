@@ -3,6 +3,8 @@ Design failures
 
 Each entry is a failure met while the cells were designed, with its cause and the fix that was made.
 Figures come from schematic simulations at the corner named, unless an entry names the extracted core.
+From the fourth release on every cell is drawn, and the entries' figures come from the extracted cells
+in the package.
 
 Balun LNA
 ---------
@@ -326,15 +328,107 @@ Damping raised the ripple on vdd_lo
    the resistor give 9.1 mV, and an LO start on the bond-wire loop still settles within 1 mV in 3.7 ns,
    against 17.6 ns undamped (lo_buffer and mixer alone, tt).
 
-LO emission at 4 f_LO through the vss bond wire (open)
-   In the package the chain sends -51.6 dBm into the antenna at 4 f_LO (9.76 GHz) at tt and -50.4 dBm
-   at slow_hot, against -67.6 dBm from ideal supplies and the -60 dBm of lo_leakage; 2 f_LO stays at
-   -91.5 dBm at tt. Each LO edge leaves a glitch in lo_p + lo_n of 20 mV at 4 f_LO, and the four switch
-   gates and the LO wires (about 70 fF to the vss side) return about 80 uA at 9.76 GHz through the
-   0.2 nH vss bond wire, which moves the LNA's ground, vbn with it, by 1.1 mV; the CG passes 0.8 mV of
+LO emission at 4 f_LO through the vss bond wire
+   In the package the chain sent -51.6 dBm into the antenna at 4 f_LO (9.76 GHz) at tt and -50.4 dBm
+   at slow_hot, against -67.6 dBm from ideal supplies and the -60 dBm of lo_leakage. The switch gates
+   and the LO wires (about 70 fF to the vss side) return about 80 uA at 9.76 GHz through the 0.2 nH
+   vss bond wire, which moves the LNA's ground and vbn with it by 1.1 mV, and the CG passes 0.8 mV of
    it to rfin. With an ideal vss the harmonic fell to -66.1 dBm, and with ideal LO supplies it stayed
-   at -53.7 dBm. Sizing the two inverter stages moved the glitch by under 2 dB (tt, 108 sizes), the
-   LO wire loads returned to vss_lo gave -54.0 dBm (-53.8 dBm with 30 fF more on each LO net to vss_lo,
-   which raised 2 f_LO to -69.7 dBm), and 10 pF from vss to vss_lo gave -63.0 dBm at 4 f_LO but
-   -56.5 dBm at 2 f_LO, because the LO buffer's own current then shares the vss bond wire.
-   The row stays open in signoff/pending until the LO common mode that reaches the switches is cut.
+   at -53.7 dBm. Five attempts did not fix it: sizing the two inverter stages (under 2 dB, tt, 108
+   sizes), the LO wire loads returned to vss_lo (-54.0 dBm), a weak cross-coupled pair on lo_p and
+   lo_n at a quarter and at half of the last stage (-52.6 dBm both, because the switches' gate charge
+   is nonlinear and moves even when lo_p + lo_n holds still), the switch bulks on vss_lo (-51.8 dBm),
+   and 10 pF from vss to vss_lo (-63.0 dBm at 4 f_LO, but -56.5 dBm at 2 f_LO, because the LO
+   buffer's own current then shares the vss bond wire). The kept fix is two equal MIM capacitors of
+   about 4.2 pF inside lo_buffer, from the chip's vss to vdd_lo and to vss_lo. The current in the two
+   LO bond wires flows round their loop, so the mid-point of the LO rails stays still and vss can be
+   tied to it. On the emission bench the largest harmonic is then -67.4 dBm at tt and -62.1 dBm at
+   slow_cold, the worst corner, with the chain's gain and power unchanged (23.40 dB and 9.10 mW at tt).
+
+LO emission misread by the chain's time step
+   The chain's 10 ps step limit reads 4 f_LO 3.7 dB high and 2 f_LO 15.7 dB low at tt against a 1.5
+   ps step, so the row lo_leakage is judged on the emission bench: no RF tone, a 2 ps step limit,
+   10 ns of settling and ten whole LO periods. Halving the step moved every harmonic by under 0.01 dB
+   and doubling the settle by under 0.1 dB. At 2 ps the default solver took about 280 s at tt, so the
+   bench uses KLU, which gave the same harmonics to 0.01 dB in a third of the time.
+
+make leakage read as failed
+   signoff sim exits with status 1 whenever a row is not met, so the page of make leakage first
+   reported a failed run while the figures were there. benches/leakage.py now writes the page from
+   the figures and records the exit status beside them.
+
+Chain transient doubled in CPU time
+   With the package and all five cells extracted, the chain transient at tt took 7.7 CPU minutes
+   against 3.5 minutes before, at about the same number of time points (13,177), because the matrix
+   grew (395 nodes, 1,303 capacitors) and each step cost twice as much. Seventeen chain transients
+   would have taken CI past its 180 CPU minutes. The chain deck now uses KLU, which gave the same
+   figures to five digits at tt in 3.3 CPU minutes against 8.1 with the default solver (one run each,
+   on the same netlist), and it settles for 25 ns instead of 50 ns, which moved cg_db by 0.001 dB.
+
+Noise room
+----------
+
+Noise figure without its 0.3 dB of room (open)
+   With the package and all five cells drawn, lna_nf read 4.288 dB at slow_hot and 4.274 dB at
+   slow_hot_bcs, against the 4.2 dB that keeps 0.3 dB of room. The replica and limiter changes cost
+   only 0.012 dB. The drawn baseband amplifier's pair gates carried 75 fF of wiring each, which loads
+   the LNA outputs through the mixer's switches while the lna bench holds the LO static: with
+   bb_amp from its schematic the NF was 4.166 dB. Retuning the output tank by one unit a side gave
+   back 0.01 dB, so it is loss and not detuning. Shorter gate rails above the pair cut the wiring to
+   40 fF a side and gave 4.229 and 4.222 dB. About 24 fF of what remains is the coupling capacitor's
+   own bottom plate. Three attempts on the bias, run on copies of the extracted netlists, failed
+   before 4.2 dB: a higher limiter threshold gave 4.244 dB with dc_mismatch_amp down to 2.7 mV at
+   slow_hot_bcs, 5.6 % more current in both paths gave 4.270 dB because the limiter took most of it
+   back, and more PMOS degeneration with the higher threshold gave 4.234 dB with dc_mismatch_amp at
+   -4.9 mV. The replica amplifier's output device sits at its weak-inversion floor, so vbp cannot go
+   below about 0.17 V at slow_hot. The row lna_nf_room stays open.
+
+Drawn cells
+-----------
+
+LO buffer chains shorted through their channel buses
+   The odd and even column grid taken from lna_balun kept apart only the columns of one parity, and
+   a PMOS gate line fell on an NMOS drain line, so lo_in, mid and lo met in each chain. Each stage's
+   NMOS is now stepped west by two pitches until no channel line shares a column with another net.
+
+Decoupling straps at L = 1 um
+   At L = 1 um the generator's full source and drain Metal2 came within 0.15 um of its gate strap
+   (208 M2.b markers), and a Metal1 tap that stopped 0.16 um short of the gate strap left every
+   decoupling gate floating. The capacitors use viasrc 90 and viadrn 90, as bias_gen does, and the
+   tap overlaps the strap by 1 um.
+
+Via3 at the end of an odd decoupling row
+   With five copies in one block and three in the other, the last row held one copy whose Metal3
+   strap ended on the spine's Via3 (V3.c1). Every strap now runs 0.4 um past its spine.
+
+Baseband amplifier outputs shorted to vdd
+   The ends of the 35 um rhigh segments reached the bus channel, which shorted out_p, out_n and vdd
+   in the first LVS of bb_amp. The channel moved down by 4 um.
+
+CMFB phase margin of the drawn amplifier
+   The long d1, d2 and nd buses gave 45.3 deg at fast_cold on the extracted bb_amp. The CMFB NMOS
+   now sit beside their loads (49.0 deg), and C5 grew from 1 to 1.35 pF (55.3 deg with the single
+   tail).
+
+Start-up slowed by the baseband coupling
+   With the new baseband bias, start-up at slow_cold took 1.37 us and then 2.29 us, because the
+   baseband coupling capacitors charged through vmix for microseconds, vmix was a tap of the
+   reference divider, and ref35 moved by about 65 mV while the LNA follows ref35. vmix now has a
+   divider of its own (2.2 uA more), and start-up takes 0.30 us.
+
+PMOS margin with the outputs at 0.35 vdd
+   Once the replica held the outputs at 0.35 vdd, about 40 mV higher, dc_hot_low_supply_mismatch_pmos
+   read -0.12 mV at fast_cold at 85 C and 1.08 V. The limiter now holds the PMOS sources at 0.7 vdd
+   instead of 0.65 vdd (19.3 mV), at a cost of 0.09 dB of NF at fast_hot_wcs.
+
+Single tail out of saturation under mismatch
+   The single tail as first sized kept 1.4 mV at 3 sigma at slow_hot_bcs. The vcmi replica's resistor
+   grew from 14.5 to 22.5 um, which lifts vcmi to 0.78 V at tt and gives 15.5 mV.
+
+Baseband input port not connected
+   Magic cuts a TopVia2 only inside a painted area of at least 1.9 um, so a smaller via left C2's top
+   plate open and LVS failed. The via is painted 1.9 um wide.
+
+Baseband inputs coupled across C1
+   Running in_n across C1 coupled 4.5 fF from in_n to in_p. in_n now goes round the north of C1 on
+   TopMetal2 (1.3 fF).
