@@ -182,8 +182,8 @@ def report(folder, status, target, command):
              "whole periods after 50 ns of settling. The figure is in dBm of available power at the matched",
              "50 ohm input, from the larger of the two products. The model's figure comes from the third-order",
              "products of its block runs at the same corner, referred to the input and added in phase, so it",
-             "takes the worst case of their phases. The drawn cells are simulated from their extracted layouts,",
-             "and lo_buffer, mixer and bb_amp from their schematics.", "",
+             "takes the worst case of their phases. Every cell is simulated from its extracted layout, in the",
+             "package.", "",
              f"This page is written by ``{command}`` (``benches/model_bench.py report``). The run below was made",
              f"on {when} {where}, in ``{folder.name}`` under ``build``, at tt.", ""]
     if found:
