@@ -264,6 +264,7 @@ into ``doc/datasheet/``. It stops with an error when a corner's file is missing 
 The run is named after the commit you are on, so run it on the commit that made ``build/signoff``, or
 name the run yourself with ``RUN_NAME`` (``make datasheet RUN_NAME="..."``).
 
-The plots and tables in this version come from the CI run of commit {{COMMIT}} (``.ci/run`` on a clean
-clone with an empty HOME, {{DATE}}, {{CI_WALL}} on 8 cores), in which {{VERDICTS}}. They were written by
-``python3 doc/datasheet.py build/signoff`` on that run's folders. {{LATER}}
+The plots and tables in this version come from the CI run of commit 125d71a (``.ci/run`` on a clean
+clone with an empty HOME, 2026-12-20, 1658 s and 167.5 CPU minutes on 8 cores), in which lna.toml, mixer.toml, lo_buffer.toml and bb_amp.toml ended SIGNOFF PASS and rxfe.toml ended SIGNOFF OPEN, with lna_nf_room its one open item. They were written by
+``python3 doc/datasheet.py build/signoff`` on that run's folders. The commits after it change only ``README.md``, files under ``doc/``, and one sentence of the
+linearity page that ``benches/model_bench.py`` writes.

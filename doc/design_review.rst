@@ -467,8 +467,9 @@ Shared supplies
      - lo_buffer runs from vdd_lo and vss_lo, ports of rxfe of their own, with 15.4 pF of PMOS
        capacitors straight across them and 9.2 pF behind 9.2 ohm of rppd. A 6.7 pF MIM decouples vdd
        to vss beside the LNA core. ``spice/package.spice`` puts the bond wires of the package table
-       into every bench that instantiates rxfe and into the model's block decks. In the design run of
-       the chain at tt the second LO harmonic at the antenna is -74.5 dBm and the gain 23.24 dB.
+       into every bench that instantiates rxfe and into the model's block decks. Two 4.2 pF MIMs in
+       lo_buffer from vss to both LO rails return the mixer switches' LO current on chip (see the
+       review of the supply split below).
      - every bench with the package, rows conversion_gain and lo_leakage at every corner
 
 Replica ratio and common mode after the repair
@@ -567,9 +568,11 @@ NF against its limit
    * - At slow_hot the NF sat 0.33 dB below its limit on ideal supplies, with 8.3 of 24 mW used. A
        package or a real coil can take that room.
      - minor
-     - Not reached. With the package and all five cells drawn, the shorter gate rails of bb_amp give
-       4.229 dB at slow_hot, 0.271 dB of room. Three attempts on the bias failed against the replica
-       amplifier's DC rule (``doc/failures.rst``, Noise room).
+     - Not reached. The shorter gate rails of bb_amp gave 4.229 dB at slow_hot in a design run, and
+       three attempts on the bias failed against the replica amplifier's DC rule. The LO return MIMs
+       then resonated with the LO bond wires near the band and took the NF to 4.366 dB at
+       slow_hot_bcs in the CI run, which 9.6 pF MIMs in a taller LO buffer would undo
+       (``doc/failures.rst``, Noise room).
      - row lna_nf_room (at most 4.2 dB), open in ``signoff/pending``, and row lna_nf
 
 Provenance of the documents

@@ -381,7 +381,18 @@ Noise figure without its 0.3 dB of room (open)
    slow_hot_bcs, 5.6 % more current in both paths gave 4.270 dB because the limiter took most of it
    back, and more PMOS degeneration with the higher threshold gave 4.234 dB with dc_mismatch_amp at
    -4.9 mV. The replica amplifier's output device sits at its weak-inversion floor, so vbp cannot go
-   below about 0.17 V at slow_hot. The row lna_nf_room stays open.
+   below about 0.17 V at slow_hot.
+
+Return capacitors resonating with the LO bond wires (open)
+   In the CI run of the whole chain the NF rose again, to 4.366 dB at slow_hot_bcs and 4.251 dB at
+   slow_hot. The LO buffer's 4.2 pF return MIMs from vss to vdd_lo and vss_lo sit in series with the
+   1 nH LO bond wires, which resonate at 2.46 GHz, so below the band their path is capacitive and
+   resonates with the 0.2 nH vss bond wire, which lifts the impedance of the LNA's ground near the
+   band. In lna runs at slow_hot_bcs on copies of the extracted netlists, the NF was 4.226 dB without
+   the two MIMs and 4.228 dB with 9.6 pF each, which moves both resonances well below the band and
+   also lowers the LO emission (-68.8 dBm at tt with 10 pF ideal capacitors). Capacitors of that size
+   do not fit between the LO buffer's supply buses, so the cell must grow taller. The row lna_nf_room
+   stays open.
 
 Drawn cells
 -----------

@@ -9,7 +9,7 @@ leaves the odd harmonics to the small asymmetry of the drawn cells in the nomina
 fixed-seed mismatch samples below show them under mismatch. The limit of the row is -60 dBm.
 
 This page is written by ``make leakage`` (``benches/leakage.py``), from ``signoff sim benches/leakage.toml
-emission --corner tt``. The run below was made on 2026-12-20 at commit 313855c, in ``leakage`` under ``build``.
+emission --corner tt``. The run below was made on 2026-12-20 at commit 125d71a, in ``leakage`` under ``build``.
 
 Results
 -------
@@ -18,13 +18,13 @@ Results
 Run      f_LO  2 f_LO 3 f_LO 4 f_LO Largest vdd_lo ripple
          dBm   dBm    dBm    dBm    dBm     mV
 ======== ===== ====== ====== ====== ======= =============
-nominal  -74.6 -67.4  -80.2  -68.2  -67.4   9.49
-sample 1 -73.5 -67.6  -80.5  -69.2  -67.6   9.52
-sample 2 -72.6 -67.1  -81.7  -67.8  -67.1   9.56
-sample 3 -79.7 -67.6  -81.2  -68.5  -67.6   9.50
-sample 4 -78.7 -66.7  -77.5  -67.6  -66.7   9.51
-sample 5 -72.6 -67.9  -77.8  -68.5  -67.9   9.55
+nominal  -74.4 -67.6  -80.1  -68.5  -67.6   9.30
+sample 1 -73.1 -67.8  -80.2  -69.4  -67.8   9.33
+sample 2 -72.3 -67.3  -81.4  -68.2  -67.3   9.37
+sample 3 -79.2 -67.8  -81.3  -68.7  -67.8   9.32
+sample 4 -77.8 -66.9  -77.4  -67.9  -66.9   9.32
+sample 5 -72.3 -68.1  -77.6  -68.7  -68.1   9.36
 ======== ===== ====== ====== ====== ======= =============
 
-Over 5 mismatch samples the largest harmonic reaches -66.7 dBm, at 2 f_LO,
+Over 5 mismatch samples the largest harmonic reaches -66.9 dBm, at 2 f_LO,
 within the -60 dBm of the row. A value near -200 dBm or below is numerical zero.
