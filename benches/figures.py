@@ -89,12 +89,19 @@ def lo_leakage(time, rfin, f_lo, source_ohms, harmonics=LO_HARMONICS):
     return found
 
 
+def lo_ripple_mv(table):
+    """Peak-to-peak ripple of vdd_lo less vss_lo over the window, in mV."""
+    supply_lo = column(table, "supply_lo").real
+    if np.min(supply_lo) <= 0:
+        raise BadData("vdd_lo less vss_lo is not positive over the window")
+    return float(np.ptp(supply_lo)) * 1e3
+
+
 def chain(table, vdd, f_lo, f_rf, source_ohms=50.0):
     time = column(table, "time").real
     differential = column(table, "bb_p") - column(table, "bb_n")
     rf = column(table, "rfin")
     current = column(table, "isupply").real
-    supply_lo = column(table, "supply_lo").real
     baseband = abs(tone(time, differential, f_rf - f_lo))
     antenna = abs(tone(time, rf, f_rf))
     if antenna == 0 or baseband == 0:
@@ -105,20 +112,15 @@ def chain(table, vdd, f_lo, f_rf, source_ohms=50.0):
     drawn = -np.mean(current[kept])
     if drawn <= 0:
         raise BadData(f"the supply delivers no current ({drawn:g} A); check the sign of isupply")
-    if np.min(supply_lo) <= 0:
-        raise BadData("vdd_lo less vss_lo is not positive over the window")
     return {"cg_db": 20 * math.log10(baseband / antenna), "power_mw": vdd * drawn * 1e3,
             "offset_lo_mv": float(np.mean(differential[kept].real)) * 1e3,
-            "vdd_lo_ripple_mv": float(np.ptp(supply_lo)) * 1e3} | lo_leakage(time, rf.real, f_lo, source_ohms)
+            "vdd_lo_ripple_mv": lo_ripple_mv(table)} | lo_leakage(time, rf.real, f_lo, source_ohms)
 
 
 def emission(table, f_lo, source_ohms=50.0):
     time = column(table, "time").real
     rf = column(table, "rfin").real
-    supply_lo = column(table, "supply_lo").real
-    if np.min(supply_lo) <= 0:
-        raise BadData("vdd_lo less vss_lo is not positive over the window")
-    return lo_leakage(time, rf, f_lo, source_ohms) | {"vdd_lo_ripple_mv": float(np.ptp(supply_lo)) * 1e3}
+    return lo_leakage(time, rf, f_lo, source_ohms) | {"vdd_lo_ripple_mv": lo_ripple_mv(table)}
 
 
 def band_points(frequency, low, high):
