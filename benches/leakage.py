@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches")]
 from figures import BadData  # noqa: E402
-from model_bench import revision  # noqa: E402
+from model_bench import made_stamp, revision  # noqa: E402
 
 NAMES = ["lo_h1_dbm", "lo_h2_dbm", "lo_h3_dbm", "lo_h4_dbm", "lo_leakage_dbm", "vdd_lo_ripple_mv"]
 HEADINGS = ["Run", "f_LO", "2 f_LO", "3 f_LO", "4 f_LO", "Largest", "vdd_lo ripple"]
@@ -60,8 +60,7 @@ def table(rows):
 def report(folder, status, made, target, command):
     """Write doc/leakage.rst from the run, or its failure. Returns 1 when the run gave no figures."""
     folder = Path(folder)
-    when, _, where = (Path(made).read_text().strip() if Path(made).is_file() else "").partition(" ")
-    when, where = when or "an unrecorded date", where or "from an unrecorded commit"
+    when, where = made_stamp(made)
     lines = ["LO emission", "===========", "",
              "The emission bench prints lo_leakage_dbm, the largest of the powers at f_LO, 2 f_LO, 3 f_LO and 4 f_LO",
              "that the chain sends into the 50 ohm antenna source, |V_k|^2 / (2 x 50 ohm) from single-bin DFTs of",

@@ -168,14 +168,18 @@ def revision(page="doc/linearity.rst"):
     return f"at commit {commit.stdout.strip()}" + (" with uncommitted changes" if changed else "")
 
 
+def made_stamp(path):
+    """Date and commit of a run, from the made file that it wrote, or words that say they were not recorded."""
+    when, _, where = (Path(path).read_text().strip() if Path(path).is_file() else "").partition(" ")
+    return when or "an unrecorded date", where or "from an unrecorded commit"
+
+
 def report(folder, status, target, command):
     """Write the linearity result, or the failure, into the document. Returns 1 when the run gave no figures."""
     folder = Path(folder)
     values = folder / "spec" / "linearity" / "tt" / "figures.txt"
     found = figures.read_values(values) if status == 0 and values.is_file() else {}
-    made = folder / "spec" / "linearity" / "tt" / "made.txt"
-    when, _, where = (made.read_text().strip() if made.is_file() else "").partition(" ")
-    when, where = when or "an unrecorded date", where or "from an unrecorded commit"
+    when, where = made_stamp(folder / "spec" / "linearity" / "tt" / "made.txt")
     lines = ["Linearity", "=========", "",
              "The in-band IIP3 of the chain is measured with two tones of equal power at 2.460 and 2.465 GHz,",
              "whose third-order products fall at 15 and 30 MHz at the baseband output, over a 200 ns window of",
