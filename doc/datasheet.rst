@@ -162,6 +162,11 @@ rows give the mean and 3 sigma, and the ``_mismatch`` rows of noise and S11 give
 row marked "at" keeps the corner's process and passives and runs at the temperature and supply that it
 names. A stretch row is printed and gates nothing.
 
+bias_startup is the time from vdd at 90 % of a 10 us ramp from 0 until the reference current is within
+5 % of its final value and the LNA and baseband common modes are within 5 % of vdd of theirs. After a
+faster supply ramp it takes longer, and vmix, the mixer's IF DC and the baseband input DC keep settling
+for many microseconds, which this row does not measure.
+
 The From column is read from the netlists that each row's bench simulated:
 
 .. list-table::

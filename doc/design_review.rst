@@ -663,3 +663,20 @@ bench and the loop benches under the package were not checked by the reviewer.
      - serious for the figure
      - The emission bench, with no tone and a 2 ps step limit, judges lo_leakage.
      - the emission bench's convergence runs in ``doc/failures.rst``
+
+Start-up time in the documents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The results tables gave bias_startup without its definition or supply ramp, so it read as
+       the bias settled after any ramp.
+     - minor
+     - Both tables define the row, its 10 us ramp and what it leaves out.
+     - the README, ``doc/datasheet.rst``

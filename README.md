@@ -100,6 +100,11 @@ because the DC margins are least where the passives are of the other extreme tha
 | balance_signed_imbalance_248 | -1 to 1 | dB | -0.08313 | 0.1244 | 0.1192 | -0.1045 |  |  | extracted | yes |
 | balance_signed_phase_248 | -6 to 6 | deg | 1.232 | 1.324 | 2.457 | 1.357 |  |  | extracted | yes |
 
+bias_startup is the time from vdd at 90 % of a 10 us ramp from 0 until the reference current is within
+5 % of its final value and the LNA and baseband common modes are within 5 % of vdd of theirs. After a
+faster supply ramp it takes longer, and vmix, the mixer's IF DC and the baseband input DC keep settling
+for many microseconds, which this row does not measure.
+
 Each drawn cell also has a configuration of its own, which lists only that cell, runs DRC and LVS on it
 and holds one locked row on it. Their benches take the other four cells from their extracted netlists.
 
